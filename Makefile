@@ -1,0 +1,88 @@
+# Nbias build
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := nbias_clkgen nbias_pump nbias_comparator nbias_divider nbias_clamp
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SEQUENCER := build/rtl/nbias_sequencer.vvp
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all netlists rtl test signoff check pending plots clean
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+rtl: $(SEQUENCER)
+
+# Netlist one leaf cell
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
+	@test -s $@ || { echo "error: xschem wrote no netlist for $*"; exit 1; }
+	@! grep -q -i 'error' $@ || { echo "error: xschem netlist of $* reports an error"; exit 1; }
+
+# Compile the sequencer for d_cosim
+$(SEQUENCER): rtl/nbias_sequencer.sv rtl/nbias_sequencer_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -s nbias_sequencer_cosim $^
+
+# Run the measurement tests
+test:
+	$(PYTHON) -m pytest -v tests
+
+# Run every sign-off configuration
+# A configuration that ends in SIGNOFF FAIL or ERROR stops the check after all have run.
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+check: all test
+	@$(MAKE) --no-print-directory pending
+	@$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build
+
+# Run the generator at typical and plot it
+# The PNG files in doc/ are written by this target.
+RUN := signoff sim signoff/nbias.toml
+DEMO := build/signoff/nbias.sim.wakeup.regulate/spec
+plots: all
+	$(RUN) wakeup regulate --corner tt --samples 0 --out build/signoff/nbias.sim.wakeup.regulate
+	$(PYTHON) -m nbias.plot $(DEMO)/wakeup/tt/wakeup.raw $(DEMO)/regulate/tt/regulate.raw doc/wakeup.png doc/ripple.png
+
+# Run the longer checks outside CI
+# Each log lands in build/runs; doc/design_notes.rst records the results, failures too.
+LONGER := wakeup-slow wakeup-fast stress-slow stress-fast wakeup-fast-mismatch \
+          release-reset wakeup-no-reference wakeup-threshold
+.PHONY: longer $(LONGER)
+longer: $(LONGER)
+
+build/runs:
+	@mkdir -p $@
+
+wakeup-slow wakeup-fast: all | build/runs
+	$(RUN) wakeup --corner $(@:wakeup-%=%) --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
+
+stress-slow stress-fast: all | build/runs
+	$(RUN) stress --corner $(@:stress-%=%) --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
+
+wakeup-fast-mismatch: all | build/runs
+	$(RUN) wakeup --corner fast --samples 10 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
+
+release-reset: all | build/runs
+	$(RUN) release --corner tt --at enable_fall=1 --at reset_fall=7e-6 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
+
+wakeup-no-reference: all | build/runs
+	$(RUN) wakeup --corner tt --at vref=0 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
+
+wakeup-threshold: all | build/runs
+	$(RUN) wakeup --corner tt --at vref=0.964 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log

@@ -1,0 +1,16 @@
+Nbias power-down bench
+.include spice/nbias.spice
+.include benches/environment.spice
+.param iload=0 supply_start={vdd} supply_ramp=1n
+
+* Reset and hold EN low
+vrst reset_source 0 pwl(0 0 150n 0 151n {vdd})
+ven enable_source 0 0
+
+.control
+set num_threads=1
+save v(vneg) v(clk) v(en) i(vdd) v(vdd)
+tran 1n 4u
+write powerdown.raw v(vneg) v(clk) v(en) i(vdd) v(vdd)
+.endc
+.end

@@ -1,0 +1,18 @@
+Nbias regulation bench
+.include spice/nbias.spice
+.include benches/environment.spice
+.param iload=1u supply_start={vdd} supply_ramp=1n
+
+* Start from the regulated level
+* The reset clamps the output for three cycles, so the first microseconds recover from that.
+vrst reset_source 0 pwl(0 0 150n 0 151n {vdd})
+ven enable_source 0 {vdd}
+.ic v(vneg)=-1.0
+
+.control
+set num_threads=1
+save v(vneg) v(clk) v(en) v(ready) i(vdd) v(vdd)
+tran 1n 18u
+write regulate.raw v(vneg) v(clk) v(en) v(ready) i(vdd) v(vdd)
+.endc
+.end

@@ -1,0 +1,90 @@
+Design notes
+============
+
+Each design failure met while building Nbias is kept here with its cause and
+its fix. The results of the longer runs that stay outside CI follow at the end,
+failures too. Every figure names its bench and corner and comes from the
+schematic unless it says otherwise.
+
+Failures and fixes
+------------------
+
+Sequencer clock counted two edges for one
+   Cause: adc_bridge reports an unknown level while its input lies between
+   its thresholds, so the clock reached Icarus as 0, x, 1. Verilog counts both
+   0 to x and x to 1 as rising edges, so every flop toggled twice.
+   Fix: the d_cosim wrapper holds each input at its last known level.
+
+Sequencer stuck at an unknown clock after reset
+   Cause: the park flag was computed from clamp_on, which is unknown for the
+   first cycles after power-up, and the clock gate closed on the same edge,
+   so the flag stayed unknown and so did the parked clock.
+   Fix: the park flag follows a saturating cycle count in OFF, and the clock
+   closes in OFF only once the flag is set.
+
+Output stalled at -0.57 V in the first whole-generator run
+   Cause: the kit well diode sky130_fd_pr__diode_pw2nd_05v5 sets an internal
+   series resistance of 981e-12 ohm, with which ngspice gives a garbage
+   junction current: 122 uA at -1 V of reverse bias for 1000 um2. It held
+   VNEG at -0.57 V at tt in ``wakeup``. Giving the area in m2 instead only
+   shrinks the junction to nothing, because the models scale it by 1e-12.
+   Fix: every bench passes ``rs_int=0`` on the diode, as the kit's own ESD
+   variant does. The 1000 um2 junction then leaks 3 pA at -1 V and carries
+   126 uA at 0.6 V of forward bias, both at tt, and the same ``wakeup`` run
+   settles.
+
+Pump wasted supply current in a long dead time
+   Cause: while both bottom plates are high, the rising plate's output switch
+   still has its gate on the other plate at ground and conducts backwards
+   into VNEG. At tt and -1 V the pump drew 1.60 uA of supply current a uA
+   delivered with a 1.5 ns dead time and 2.0 with 3 ns
+   (``nbias_pump_charge``).
+   Fix: a dead time of 0.5 to 0.9 ns from two kit delay cells, which gives
+   1.32 there. The rising plate still leads at every corner
+   (``nbias_clkgen_timing``).
+
+Uneven handover delay on the two CLK edges
+   Cause: the first long-channel inverter of the 10 ns delay had a weak
+   PMOS, so the delay was 11.6 ns after one CLK edge and 18 ns after the
+   other.
+   Fix: a wider PMOS in that stage, which gives 13.1 and 12.4 ns at tt.
+
+Shorted nets in the first pump schematic
+   Cause: labels of the two pump halves sat on the same coordinates, which
+   xschem joins, so it exited with code 10.
+   Fix: the labels were moved apart, and each new schematic is netlisted and
+   its subcircuit read back before use.
+
+Divider null 20 mV above -1.000 V at the slow corner
+   Cause: the first divider switch, a pfet_01v8 of 8/0.15 um with its n-well
+   at VDD, had about 40 kohm at ss, -40 C with 1.0 V of gate drive.
+   Fix: a pfet_01v8_lvt of 16/0.35 um, about 1 kohm there. The null is now
+   -985.9 mV at all three corners (``nbias_divider_null``).
+
+Power-on bench forward-biased the clamp's body junction
+   Cause: the first ``nbias_clamp_poweron`` bench kept a 1 uA leakage sink
+   into VNEG with VDD at 0 V, which drove VNEG up to 0.73 V. The junctions
+   that the sink stands for have no bias while the supply ramps.
+   Fix: the power-on benches carry no leakage sink.
+
+Supply current read two microamps high
+   Cause: the benches powered their own clock driver, a kit buf_4, from the
+   generator's VDD source, so its switching current at 10 MHz was counted as
+   the generator's. ``powerdown`` read 2078 nA at tt.
+   Fix: the bench's own gates have a supply of their own, and i(vdd) is the
+   generator's current alone.
+
+Output at +0.43 V before the first clamp
+   Cause: the benches started the 1 uA leakage sink at time zero, while the
+   output was still unclamped, so the operating point charged VNEG until the
+   well diode conducted. The clamp then saw its body 0.58 V above its drain,
+   which the stress check counted as forward bias.
+   Fix: the leakage starts once the reset has clamped the output, at 300 ns.
+
+Output at +0.5 V through the whole supply ramp
+   Cause: ``poweron`` held VREF at 1.0 V while VDD ramped from zero. The
+   divider switch's gate cannot be driven high without a supply, so VREF
+   reached VNEG through the divider and held it at half the reference.
+   Fix: the reference ramps with the supply in every bench, as a reference
+   on the same rail does. The datasheet must state that VREF may not lead
+   VDD.

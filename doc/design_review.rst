@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan of Nbias was reviewed before design work began. Each reviewer worked
+concrete cases by hand through the plan at its worst corner, with real loads,
+and reported only faults that could be shown. No simulation was run in the
+review. A second reading of the plan later added cases C1 and C2. The table
+keeps each failing case, its severity, the fix and the run that covers it.
+Where the run is not built yet, the part that will cover it is named, and it
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Thick-oxide PMOS ground switches at ss, 1.62 V, -40 C have about
+       1.55 V of threshold with body effect against 1.46 V of gate drive,
+       so the pump stalls short of -0.94 V.
+     - serious
+     - 1.8 V ground switches, each with a bulk selector holding its n-well
+       at the higher of ground and its top plate.
+     - ``wakeup`` and ``regulate`` at the slow corner; ``make wakeup-slow``
+       and ``make stress-fast``; the plate level after each precharge in
+       the pump characterisation (model bench, not built yet).
+   * - R2
+     - The sequencer's clocked flops draw 2.6 to 2.9 uA in every mode, which
+       d_cosim does not simulate.
+     - serious
+     - The sequencer gates its own clock with a kit clock-gate cell once a
+       mode has settled. The datasheet states its current from the flow's
+       power report.
+     - Sequencer bench counting gated edges, and the flow's power report
+       (both not built yet).
+   * - R3
+     - With 34 mV of threshold error and a 42 mV swing below the threshold,
+       the troughs at the fast corner reach -1.076 V and wake-up never ends.
+     - serious
+     - The comparator samples before each handover, so a burst is two
+       transfers. The divider's null sits about 14 mV above -1.000 V.
+     - ``make wakeup-fast-mismatch`` (ten seeds, lowest output after the
+       first skip) and the ``regulation_mismatch`` row.
+   * - R4
+     - An asynchronous reset cuts a pump phase short while the clamp turns
+       on, so clamp and pump conduct together.
+     - serious
+     - bias_en and pump_en act only through the clock-gating latch in
+       nbias_clkgen. The sequencer raises clamp_on two cycles after pump_en
+       falls in every path, through a two-cycle reset delay for RST_N.
+     - ``make release-reset`` (release driven by RST_N), and the sequencer
+       bench (not built yet).
+   * - R5
+     - Sampling in the dead time forward-biases the falling plate's n+ to
+       p-well junction by up to 1.78 V early in wake-up, and reads the
+       output 18 mV high.
+     - serious
+     - The handover lags CLK by about 10 ns, the comparator evaluates at
+       the CLK falling edge before it, the rising plate leads and the
+       falling plate is slew-limited.
+     - ``stress`` (largest forward bias) at every corner, the output at
+       each sampling instant in ``regulate``, and ``model_agreement`` (not
+       built yet).
+   * - R6
+     - A StrongARM with 4.3 um2 input devices charging every node each
+       cycle draws 2.5 uA at 10 MHz against 1.0 uA.
+     - moderate
+     - A self-timed tail that opens once the SR latch holds the decision.
+     - ``comparator`` (its own supply current), ``noload`` and ``regulate``
+       at typical.
+   * - R7
+     - 0.35 um strips give 12.8 mV of divider mismatch at the output at
+       3 sigma.
+     - moderate
+     - 0.69 um strips, about 1.7 mm a half in interleaved segments.
+     - ``regulation_mismatch`` and the divider block bench over ten seeds.
+   * - R8
+     - A one-resistor pump model misses the threshold-limited early ramp
+       and predicts about 20% less wake-up time.
+     - moderate
+     - The wake-up budget uses the threshold-limited drive, and the model
+       takes the charge per transfer at five output levels.
+     - ``wakeup`` at the slow corner, and ``model_agreement`` (not built
+       yet).
+   * - R9
+     - With VREF at 0 V, the first skip comes after about two transfers and
+       READY rises 985 mV short of the target.
+     - moderate
+     - READY needs at least 20 enabled pump cycles before a skip counts.
+       VREF must be valid before EN rises.
+     - ``make wakeup-no-reference``, in which READY must stay low, and the
+       sequencer bench (not built yet).
+   * - C1
+     - In settled power-down CLK still reaches the sequencer's clock-gate
+       cell, whose latch clock toggles every cycle. 50 nA at 1.8 V and
+       10 MHz is only 2.8 fF of switched capacitance.
+     - serious
+     - A static OR gate ahead of the sequencer's first clock cell holds its
+       clock high in settled power-down, and EN or RST_N reopens it at
+       once. The sequencer's reported current is added to the power-down
+       figure.
+     - The sequencer bench counting edges behind the OR gate, and the
+       flow's power report (both not built yet).
+   * - C2
+     - A lower compensation capacitor enlarged by the 0.2 pF strip
+       parasitic steps vfb to 0.469 V instead of 0.5 V when VREF connects.
+       The error decays with 16 us, so a part with +36 mV of threshold
+       error enters the band only after about 25 us.
+     - serious
+     - The capacitor ratio is the inverse of the resistor ratio (about
+       1.014), and the parasitic is not compensated.
+     - The divider block bench (vfb at the null within a few hundred ns
+       of connecting), and ``make wakeup-threshold`` (VREF at 0.964 V,
+       which moves the threshold by the budgeted +36 mV).

@@ -1,0 +1,1 @@
+"""Nbias measurement code."""

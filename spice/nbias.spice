@@ -1,0 +1,33 @@
+* Nbias top level
+
+.include nbias_wires.spice
+
+* Bridge levels follow the corner's supply
+.model nbias_logic_in adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd})
+.model nbias_logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+.model nbias_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nbias_sequencer.vvp"]
+
+.subckt nbias VDD VSS VREF CLK RST_N EN READY VNEG
+
+* Bridge into the sequencer
+aseq_in [CLK RST_N EN go] [seq_clk seq_rst_n seq_en seq_go] nbias_logic_in
+aseq [seq_clk seq_rst_n seq_en seq_go] [seq_clamp_on seq_bias_en seq_pump_en seq_ready] nbias_sequencer
+aseq_out [seq_clamp_on seq_bias_en seq_pump_en seq_ready] [raw_clamp_on raw_bias_en raw_pump_en raw_ready] nbias_logic_out
+
+* Buffer the sequencer outputs
+xbuffer_clamp raw_clamp_on VSS VSS VDD VDD clamp_on sky130_fd_sc_hd__buf_2
+xbuffer_bias raw_bias_en VSS VSS VDD VDD bias_en sky130_fd_sc_hd__buf_2
+xbuffer_pump raw_pump_en VSS VSS VDD VDD pump_en sky130_fd_sc_hd__buf_2
+xbuffer_ready raw_ready VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2
+
+* Place the analog blocks
+xclkgen VDD VSS CLK bias_en pump_en go cmp_clk ph1 ph2 nbias_clkgen
+xpump VDD VSS ph1 ph2 VNEG nbias_pump
+xcomparator VDD VSS cmp_clk vfb vzero go nbias_comparator
+xdivider VDD VSS VREF bias_en VNEG vfb vzero nbias_divider
+xclamp VDD VSS clamp_on VNEG nbias_clamp
+
+* Load the nets with wire estimates
+xwires VSS VNEG ph1 ph2 cmp_clk go vfb vzero bias_en pump_en clamp_on nbias_wires
+
+.ends nbias
