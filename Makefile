@@ -86,3 +86,10 @@ wakeup-no-reference: all | build/runs
 
 wakeup-threshold: all | build/runs
 	$(RUN) wakeup --corner tt --at vref=0.964 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
+
+# Run the block benches at one corner
+# Give CORNER=slow or CORNER=fast for the others.
+CORNER ?= tt
+.PHONY: blocks
+blocks: all | build/runs
+	signoff sim benches/blocks/blocks.toml $(patsubst benches/blocks/%.sp,%,$(wildcard benches/blocks/*.sp)) --corner $(CORNER) --samples 0 2>&1 | tee build/runs/blocks-$(CORNER).log

@@ -55,6 +55,36 @@ Shorted nets in the first pump schematic
    Fix: the labels were moved apart, and each new schematic is netlisted and
    its subcircuit read back before use.
 
+Comparator offset depended on the last decision
+   Cause: kit nor2 and xor2 gates read the StrongARM outputs directly and
+   loaded them unequally, since their input capacitance depends on the
+   state and their pins differ. With -1 mV at the input the decision
+   alternated from cycle to cycle.
+   Fix: two identical inverters on the outputs, with the stop detector and
+   the SR latch behind them.
+
+Comparator offset sigma twice its budget (open)
+   Cause: in the StrongARM the inputs sit at 0 V, so the input pair runs
+   with nearly VDD of gate drive and enters triode while the outputs rise.
+   The latch PMOS mismatch then reaches the decision almost unattenuated.
+   Moving the latch PMOS into the common-source well and sizing them
+   4/0.15 um took the sigma from 12 to 14 mV down to 7.0 mV at tt over ten
+   seeds (``nbias_comparator_offset``), against the 4 mV that the threshold
+   budget takes. A weaker, current-limited tail did no better.
+   A double-tail variant, with a current-limited preamp ahead of the latch,
+   reached 3.50 mV over the same seeds and 10.56 ns at the slow corner.
+   It was not adopted, because the specification names a PMOS-input
+   StrongARM, and a change of topology needs the design review first. The
+   offset stays open in ``signoff/pending``. With 7.0 mV the mean output
+   still met -1.000 V +/- 60 mV in every sample of ``regulate``.
+
+Comparator drew 5.9 uA at the fast corner
+   Cause: after the tail stops, the winning output sags to about 1.5 V, and
+   at 1.98 V a standard-threshold inverter PMOS behind it conducts for the
+   rest of the cycle.
+   Fix: high-threshold PMOS in the output inverters, which gives 2.1 uA at
+   fast.
+
 Divider null 20 mV above -1.000 V at the slow corner
    Cause: the first divider switch, a pfet_01v8 of 8/0.15 um with its n-well
    at VDD, had about 40 kohm at ss, -40 C with 1.0 V of gate drive.

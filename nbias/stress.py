@@ -16,6 +16,14 @@ JUNCTION_LIMIT_V = 5.0
 
 MOS_TERMINALS = ("d", "g", "s", "b")
 
+# Count a level once it is held this long
+# Edges overshoot a rail-to-rail node by tens of mV for well under a nanosecond, and at
+# 1.98 V any such node would then read over the 1.98 V rating. The raw peaks are
+# printed too, as margin_raw_mv and forward_raw_mv.
+HOLD_S = 1e-9
+GRID_S = 0.05e-9
+SCREEN_V = 0.3
+
 
 def limits(model, nodes, supply):
     """Terminal pairs of one device with their limits, as (node_a, node_b, limit, what)."""
@@ -48,25 +56,47 @@ def voltage(vectors, node, length):
     return rawfile.vector(vectors, f"v({node})")
 
 
-def analyse(vectors, devices, supply, scope):
-    """Least margin to a rating, and the largest forward bias of an n+ to p-well junction."""
-    length = len(rawfile.vector(vectors, "time"))
-    margins = {}
-    forward = {}
+def held_peak(time, values, hold):
+    """Largest level that a waveform holds for at least the hold time."""
+    from scipy.ndimage import minimum_filter1d
+
+    if hold <= 0:
+        return float(np.max(values))
+    grid = np.arange(time[0], time[-1], GRID_S)
+    samples = np.interp(grid, time, values)
+    width = max(int(round(hold / GRID_S)), 1)
+    held = minimum_filter1d(samples, size=width, origin=-(width // 2), mode="nearest")
+    return float(np.max(held))
+
+
+def analyse(vectors, devices, supply, scope, hold=HOLD_S):
+    """Least margin to a rating, and the largest forward bias of an n+ to p-well junction.
+
+    Each figure comes back twice: as the level held for the hold time, and as the raw peak.
+    """
+    time = rawfile.vector(vectors, "time")
+    length = len(time)
+    margins, margins_raw, forward, forward_raw = {}, {}, {}, {}
     for path, model, nodes in devices:
         if not path.startswith(scope):
             continue
         for first, second, limit, what in limits(model, nodes, supply):
-            across = np.max(np.abs(voltage(vectors, first, length) - voltage(vectors, second, length)))
-            margins[f"{path} {what}"] = limit - float(across)
+            across = np.abs(voltage(vectors, first, length) - voltage(vectors, second, length))
+            name = f"{path} {what}"
+            margins_raw[name] = limit - float(np.max(across))
+            margins[name] = margins_raw[name]
+            if margins_raw[name] < SCREEN_V:
+                margins[name] = limit - held_peak(time, across, hold)
         if model.startswith("sky130_fd_pr__nfet"):
             drain, _, source, body = nodes
             for terminal in (drain, source):
                 bias = voltage(vectors, body, length) - voltage(vectors, terminal, length)
-                forward[f"{path} {terminal}"] = float(np.max(bias))
+                name = f"{path} {terminal}"
+                forward_raw[name] = float(np.max(bias))
+                forward[name] = held_peak(time, bias, hold) if forward_raw[name] > 0 else forward_raw[name]
     if not margins:
         raise measure.MeasureError(f"no rated device under {scope}")
-    return margins, forward
+    return {"margin": margins, "margin_raw": margins_raw, "forward": forward, "forward_raw": forward_raw}
 
 
 def main(arguments):
@@ -81,18 +111,17 @@ def main(arguments):
             text = open(cells).read() + "\n" + text
         devices = netlist.flatten(text, ("sky130_fd_pr__",))
         print(f"checking {len(devices)} kit devices")
-        margins, forward = analyse(rawfile.read(raw_path), devices, "vdd", "xdut.")
+        figures = analyse(rawfile.read(raw_path), devices, "vdd", "xdut.")
     except (OSError, netlist.NetlistError, rawfile.RawFileError, measure.MeasureError) as error:
         print(f"error: stress: {error}", file=sys.stderr)
         return 1
-    worst_name, worst_margin = measure.worst(margins, "min")
-    forward_name, forward_bias = measure.worst(forward, "max")
-    print(f"least margin at {worst_name}")
-    print(f"largest forward bias at {forward_name}")
-    for name, value in sorted(margins.items(), key=lambda item: item[1])[:5]:
-        print(f"  {name}: {1e3 * value:.0f} mV")
-    print(f"margin_mv = {1e3 * worst_margin:.6g}")
-    print(f"forward_mv = {1e3 * forward_bias:.6g}")
+    for kind, sense in (("margin", "min"), ("margin_raw", "min"), ("forward", "max"), ("forward_raw", "max")):
+        name, value = measure.worst(figures[kind], sense)
+        print(f"{kind} worst at {name}")
+        ranked = sorted(figures[kind].items(), key=lambda item: item[1], reverse=(sense == "max"))
+        for entry, level in ranked[:4]:
+            print(f"  {entry}: {1e3 * level:.0f} mV")
+        print(f"{kind}_mv = {1e3 * value:.6g}")
     return 0
 
 

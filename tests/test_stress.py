@@ -33,21 +33,21 @@ def test_flatten_names_nodes_as_ngspice_does():
 
 
 def test_thin_device_over_rating_gives_negative_margin():
-    margins, _ = stress.analyse(vectors(drain=2.1, gate=0.5, body=-0.1), devices(), "vdd", "xdut.")
+    margins = stress.analyse(vectors(drain=2.1, gate=0.5, body=-0.1), devices(), "vdd", "xdut.")["margin"]
     name, margin = measure.worst(margins, "min")
     assert name == "xdut.x1.xm1 db"
     assert margin == pytest.approx(1.98 - 2.2)
 
 
 def test_deep_nwell_junction_is_checked():
-    margins, _ = stress.analyse(vectors(drain=-1.0, gate=-1.0, body=-1.0, supply=1.98), devices(), "vdd", "xdut.")
+    margins = stress.analyse(vectors(drain=-1.0, gate=-1.0, body=-1.0, supply=1.98), devices(), "vdd", "xdut.")["margin"]
     assert margins["xdut.x1.xm1 dnw"] == pytest.approx(5.0 - 2.98)
 
 
 def test_forward_bias_sign():
-    _, forward = stress.analyse(vectors(drain=-1.4, gate=0.0, body=-1.0), devices(), "vdd", "xdut.")
+    forward = stress.analyse(vectors(drain=-1.4, gate=0.0, body=-1.0), devices(), "vdd", "xdut.")["forward"]
     assert forward["xdut.x1.xm1 b"] == pytest.approx(0.4)
-    _, reverse = stress.analyse(vectors(drain=-0.6, gate=0.0, body=-1.0), devices(), "vdd", "xdut.")
+    reverse = stress.analyse(vectors(drain=-0.6, gate=0.0, body=-1.0), devices(), "vdd", "xdut.")["forward"]
     assert reverse["xdut.x1.xm1 b"] == pytest.approx(-0.4)
 
 
@@ -61,3 +61,22 @@ def test_missing_node_fails():
 def test_unknown_subcircuit_fails():
     with pytest.raises(netlist.NetlistError, match="unknown subcircuit"):
         netlist.flatten("title\nx1 a b missing\n.end\n", ("sky130_fd_pr__",))
+
+
+def test_short_spike_counts_only_in_raw_figure():
+    time = np.linspace(0, 10e-9, 10001)
+    drain = np.full_like(time, 1.8)
+    drain[(time > 5e-9) & (time < 5.2e-9)] = 2.3
+    data = {"time": time, "v(b)": drain, "v(a)": np.zeros_like(time), "v(well)": np.zeros_like(time), "v(vdd)": np.full_like(time, 1.8)}
+    figures = stress.analyse(data, devices(), "vdd", "xdut.")
+    assert figures["margin_raw"]["xdut.x1.xm1 db"] == pytest.approx(1.98 - 2.3)
+    assert figures["margin"]["xdut.x1.xm1 db"] == pytest.approx(1.98 - 1.8, abs=1e-3)
+
+
+def test_held_level_counts_in_both_figures():
+    time = np.linspace(0, 10e-9, 10001)
+    drain = np.full_like(time, 1.8)
+    drain[(time > 4e-9) & (time < 6e-9)] = 2.3
+    data = {"time": time, "v(b)": drain, "v(a)": np.zeros_like(time), "v(well)": np.zeros_like(time), "v(vdd)": np.full_like(time, 1.8)}
+    figures = stress.analyse(data, devices(), "vdd", "xdut.")
+    assert figures["margin"]["xdut.x1.xm1 db"] == pytest.approx(1.98 - 2.3, abs=1e-3)
