@@ -62,7 +62,7 @@ plots: all
 # Run the longer checks outside CI
 # Each log lands in build/runs; doc/design_notes.rst records the results, failures too.
 LONGER := wakeup-slow wakeup-fast stress-slow stress-fast wakeup-fast-mismatch \
-          release-reset wakeup-no-reference wakeup-threshold
+          release-reset wakeup-no-reference
 .PHONY: longer $(LONGER)
 longer: $(LONGER)
 
@@ -83,9 +83,6 @@ release-reset: all | build/runs
 
 wakeup-no-reference: all | build/runs
 	$(RUN) wakeup --corner tt --at vref=0 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
-
-wakeup-threshold: all | build/runs
-	$(RUN) wakeup --corner tt --at vref=0.964 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
 
 # Run the block benches at one corner
 # Give CORNER=slow or CORNER=fast for the others.

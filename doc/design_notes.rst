@@ -49,6 +49,29 @@ Uneven handover delay on the two CLK edges
    other.
    Fix: a wider PMOS in that stage, which gives 13.1 and 12.4 ns at tt.
 
+Delay chain driven beyond both rails
+   Cause: the 10 ns handover delay was a chain of L = 5 um inverters whose
+   input switched in about 0.1 ns. Their gate-drain capacitance kicked the
+   lightly loaded first node 0.69 V below ground at tt and 0.73 V at fast,
+   so its PMOS saw 2.71 V and its NMOS drain junction was forward-biased
+   (``stress`` at fast).
+   Fix: only short-channel devices see fast edges. The delay comes from two
+   stages of res_xhigh_po (about 90 kohm) and MIM (about 50 fF), whose
+   product stays roughly constant because the corners pair high resistance
+   with low capacitance. Three inversions between the two RC nodes make
+   the lag equal on both CLK edges (10.3 and 10.2 ns at tt). The kit delay
+   cells of the dead time, which had the same fault inside, became one RC
+   stage too.
+
+Bottom plate kicked to 2.11 V at the fast corner
+   Cause: near VNEG = 0 the rising top plate carries almost no load and
+   rises 1.5 V in about 0.2 ns. The edge couples through the cross-coupled
+   switches into the other top plate and lifts the held bottom plate.
+   Fix: the driver's pull-up turns on over about 1 ns, through a static
+   current limit in series with its input inverter. The peak is 2.03 V raw
+   and the pump draws 1.13 uA a uA delivered at tt and -1 V, down from
+   1.33 (``nbias_pump_charge``).
+
 Shorted nets in the first pump schematic
    Cause: labels of the two pump halves sat on the same coordinates, which
    xschem joins, so it exited with code 10.
@@ -118,3 +141,48 @@ Output at +0.5 V through the whole supply ramp
    Fix: the reference ramps with the supply in every bench, as a reference
    on the same rail does. The datasheet must state that VREF may not lead
    VDD.
+
+Longer runs
+-----------
+
+These runs stay outside CI. Each is a make target, and its log lands in
+``build/runs``. All are on the schematic, with the same cells as the sign-off
+run whose figures the README gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Target
+     - What it runs
+     - Result
+   * - ``make wakeup-slow``
+     - ``wakeup`` at the slow corner (R1, R8)
+     - 6.09 us into the band, READY at 6.52 us. Met.
+   * - ``make wakeup-fast``
+     - ``wakeup`` at the fast corner (R5)
+     - 3.28 us, lowest output after settling -1.015 V. Met.
+   * - ``make stress-slow``
+     - ``stress`` at the slow corner (R1)
+     - Least margin +18.7 mV held, -35.7 mV raw. Largest forward bias
+       484 mV. Met on the held level.
+   * - ``make stress-fast``
+     - ``stress`` at the fast corner (R1, R5)
+     - Least margin -240 mV held, -298 mV raw, at the floating stack node
+       of a kit nand2 in nbias_clkgen. The pump's top plate forward-biases
+       its p-well junction by 565 mV early in wake-up. Failed, listed.
+   * - ``make wakeup-fast-mismatch``
+     - ``wakeup`` at the fast corner over ten fixed seeds (R3)
+     - Wake-up 3.26 to 3.28 us. Lowest output after settling -1.036 to
+       -1.009 V, so every trough stays within 60 mV. Met.
+   * - ``make release-reset``
+     - ``release`` at tt driven by RST_N with EN high (R4)
+     - 0.28 us to within 50 mV of ground. The clamp turned on 2.6 us after
+       the last pump phase edge, since the pump was skipping at the time.
+       Met. RST_N falling in the middle of a transfer is left to the
+       sequencer bench.
+   * - ``make wakeup-no-reference``
+     - ``wakeup`` at tt with VREF at 0 V (R9)
+     - READY stayed low for the whole 12 us run and VNEG stayed within
+       31 mV of ground. The wake-up figure itself has no value, as
+       intended.

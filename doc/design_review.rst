@@ -113,6 +113,7 @@ stands in ``signoff/pending``.
      - serious
      - The capacitor ratio is the inverse of the resistor ratio (about
        1.014), and the parasitic is not compensated.
-     - The divider block bench (vfb at the null within a few hundred ns
-       of connecting), and ``make wakeup-threshold`` (VREF at 0.964 V,
-       which moves the threshold by the budgeted +36 mV).
+     - ``nbias_divider_wake`` (vfb crosses zero within 2 mV of the static
+       null as VNEG ramps), and the row ``wakeup_threshold_error``, a
+       wake-up with VREF at 0.964 V, which moves the threshold by the
+       budgeted +36 mV.

@@ -55,15 +55,17 @@ def wakeup(vectors):
     time = rawfile.vector(vectors, "time")
     output = rawfile.vector(vectors, "v(vneg)")
     enabled = enable_edge(vectors, "rising")
+
+    # Report READY first, so a run that never settles still shows it
+    report(ready_figures(vectors, enabled))
+
     settled = measure.settle_time(time, output, TARGET_V, WAKE_BAND_V, enabled)
     after = time >= enabled + settled
-    figures = {
+    return {
         "t_wake_us": 1e6 * settled,
         "vout_low_v": float(np.min(output[after])),
         "vout_high_v": float(np.max(output[after])),
     }
-    figures.update(ready_figures(vectors, enabled))
-    return figures
 
 
 def ready_figures(vectors, enabled):
@@ -164,6 +166,11 @@ BENCHES = {
 }
 
 
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(arguments):
     if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
         print(f"usage: python3 -m nbias.post {{{'|'.join(BENCHES)}}} [RAWFILE]", file=sys.stderr)
@@ -176,8 +183,7 @@ def main(arguments):
     except (rawfile.RawFileError, measure.MeasureError) as error:
         print(f"error: {bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 

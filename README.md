@@ -39,7 +39,33 @@ the clamp, the divider, the comparator and the pump.
 
 ## Results
 
-The table of results is filled from the sign-off run.
+Every figure below comes from the schematics (leaf cells as xschem netlists,
+the sequencer in d_cosim) in the sign-off run `signoff run signoff/nbias.toml`,
+with the worst corner of the three (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C;
+fast: ff, 1.98 V, 105 C). Nothing is drawn or extracted yet, so the two rows
+that the specification states on the extracted layout are met on the
+schematic only.
+
+| Figure | Bench | Limit | Result | Worst corner |
+|---|---|---|---|---|
+| Mean output in regulation, 1 uA | regulate | -1.000 V +/- 60 mV | -0.988 V at tt; -0.986 to -0.991 V over corners | slow |
+| Mean output, ten mismatch seeds | regulate | -1.000 V +/- 60 mV | -0.974 to -1.004 V | tt, seed 1 |
+| Output ripple, 1 uA | regulate | 60 mV | 33.8 mV | fast |
+| Supply current regulating, 1 uA | regulate | 6.5 uA | 2.76 uA | tt |
+| Wake-up into -1.000 V +/- 60 mV, 1 uA | wakeup | 8 us | 6.09 us | slow |
+| Wake-up with the threshold moved +36 mV | wakeup | 8 us | 4.10 us | tt |
+| Release to within 50 mV of ground | release | 2 us | 0.79 us | fast |
+| Output during the supply ramp | poweron | 50 mV | 5.6 mV | slow |
+| Supply current in power-down | powerdown | 50 nA | 1.6 nA | tt |
+| Comparator, 1 mV at 0 V | comparator | 20 ns | 4.56 ns | slow |
+| Least margin to a device rating | stress | 0 mV | -240 mV (unmet, listed in `signoff/pending`) | fast |
+| Power-down current, stretch | powerdown | 300 nA | 521 nA (unmet) | fast |
+| Regulating current with no load, stretch | noload | 2 uA | 1.60 uA | tt |
+
+The real-number model, the sequencer's own bench and flow, the layouts and the
+planted faults are not built yet, so their rows stand in `signoff/pending`.
+The supply currents are the transistors' alone. d_cosim draws no current for
+the sequencer, whose share will come from the flow's power report.
 
 ## Getting started
 
