@@ -63,20 +63,20 @@ def test_unknown_subcircuit_fails():
         netlist.flatten("title\nx1 a b missing\n.end\n", ("sky130_fd_pr__",))
 
 
-def test_short_spike_counts_only_in_raw_figure():
+def pulse_case(start, stop):
     time = np.linspace(0, 10e-9, 10001)
     drain = np.full_like(time, 1.8)
-    drain[(time > 5e-9) & (time < 5.2e-9)] = 2.3
+    drain[(time > start) & (time < stop)] = 2.3
     data = {"time": time, "v(b)": drain, "v(a)": np.zeros_like(time), "v(well)": np.zeros_like(time), "v(vdd)": np.full_like(time, 1.8)}
-    figures = stress.analyse(data, devices(), "vdd", "xdut.")
+    return stress.analyse(data, devices(), "vdd", "xdut.")
+
+
+def test_short_spike_counts_only_in_raw_figure():
+    figures = pulse_case(5e-9, 5.2e-9)
     assert figures["margin_raw"]["xdut.x1.xm1 db"] == pytest.approx(1.98 - 2.3)
     assert figures["margin"]["xdut.x1.xm1 db"] == pytest.approx(1.98 - 1.8, abs=1e-3)
 
 
 def test_held_level_counts_in_both_figures():
-    time = np.linspace(0, 10e-9, 10001)
-    drain = np.full_like(time, 1.8)
-    drain[(time > 4e-9) & (time < 6e-9)] = 2.3
-    data = {"time": time, "v(b)": drain, "v(a)": np.zeros_like(time), "v(well)": np.zeros_like(time), "v(vdd)": np.full_like(time, 1.8)}
-    figures = stress.analyse(data, devices(), "vdd", "xdut.")
+    figures = pulse_case(4e-9, 6e-9)
     assert figures["margin"]["xdut.x1.xm1 db"] == pytest.approx(1.98 - 2.3, abs=1e-3)
