@@ -39,8 +39,9 @@ Pump wasted supply current in a long dead time
    into VNEG. At tt and -1 V the pump drew 1.60 uA of supply current a uA
    delivered with a 1.5 ns dead time and 2.0 with 3 ns
    (``nbias_pump_charge``).
-   Fix: a dead time of 0.5 to 0.9 ns from two kit delay cells, which gives
-   1.32 there. The rising plate still leads at every corner
+   Fix: a dead time of 0.5 to 0.9 ns, first from two kit delay cells and
+   now from one RC stage (see the delay chain below), which gave 1.32
+   there. The rising plate still leads at every corner
    (``nbias_clkgen_timing``).
 
 Uneven handover delay on the two CLK edges
