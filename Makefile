@@ -4,15 +4,27 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := nbias_clkgen nbias_pump nbias_comparator nbias_divider nbias_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/nbias_sequencer.vvp
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/nbias_*.tcl))
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists rtl test signoff check pending plots clean
-all: netlists rtl
+.PHONY: all netlists rtl layout test signoff check pending plots clean
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
 rtl: $(SEQUENCER)
+
+layout: $(LAYOUTS)
+
+# Draw one block in Magic
+# Each script writes build/gds/CELL.gds itself and quits.
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "error: magic wrote no layout for $*"; exit 1; }
 
 # Netlist one leaf cell
 build/xschem/%.spice: xschem/%.sch
