@@ -7,10 +7,13 @@ Nbias power-down bench
 vrst reset_source 0 pwl(0 0 150n 0 151n {vdd})
 ven enable_source 0 0
 
+* Save every device current for the breakdown by block
+.options savecurrents
+
 .control
 set num_threads=1
-save v(vneg) v(clk) v(en) i(vdd) v(vdd)
+save v(vneg) v(clk) v(en) v(vdd) i(vdd) alli
 tran 1n 4u
-write powerdown.raw v(vneg) v(clk) v(en) i(vdd) v(vdd)
+write powerdown.raw
 .endc
 .end

@@ -1,5 +1,6 @@
 """Flattened device list of a SPICE deck"""
 
+import os
 import re
 
 
@@ -92,3 +93,12 @@ def flatten(text, leaf_prefixes):
 
     expand(top, "", {"0": "0"})
     return devices
+
+
+def read_run(deck_path, leaf_prefixes=("sky130_fd_pr__",)):
+    """Leaf devices of a sign-off run's deck, with the cells file written beside it."""
+    text = open(deck_path).read()
+    cells = os.path.join(os.path.dirname(deck_path), "cells.spice")
+    if os.path.exists(cells):
+        text = open(cells).read() + "\n" + text
+    return flatten(text, leaf_prefixes)

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from nbias import measure, rawfile
+from nbias import measure, netlist, rawfile, supply
 
 TARGET_V = -1.000
 WAKE_BAND_V = 0.060
@@ -107,10 +107,18 @@ def release(vectors):
     }
 
 
-def powerdown(vectors):
+def powerdown(vectors, devices):
     time = rawfile.vector(vectors, "time")
     stop = float(time[-1])
-    return {"idd_na": 1e9 * measure.time_mean(time, supply_current(vectors), stop - POWERDOWN_WINDOW_S, stop)}
+    start = stop - POWERDOWN_WINDOW_S
+    total = measure.time_mean(time, supply_current(vectors), start, stop)
+    figures = {"idd_na": 1e9 * total}
+
+    # Break the current down by block, largest first
+    shares = supply.shares(vectors, devices, "vdd", "xdut.", start, stop, total)
+    for block, current in sorted(shares.items(), key=lambda item: -item[1]):
+        figures[f"idd_{block.removeprefix('x')}_na"] = 1e9 * current
+    return figures
 
 
 def noload(vectors):
@@ -155,6 +163,9 @@ def comparator(vectors):
     }
 
 
+# Give these benches the run's devices as well
+NEEDS_DEVICES = {"powerdown"}
+
 BENCHES = {
     "regulate": regulate,
     "wakeup": wakeup,
@@ -179,8 +190,13 @@ def main(arguments):
     path = arguments[1] if len(arguments) == 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{bench}.raw")
     print(f"reading {path}")
     try:
-        figures = BENCHES[bench](rawfile.read(path))
-    except (rawfile.RawFileError, measure.MeasureError) as error:
+        inputs = [rawfile.read(path)]
+        if bench in NEEDS_DEVICES:
+            deck = os.path.join(os.path.dirname(path), "run.sp")
+            print(f"reading {deck}")
+            inputs.append(netlist.read_run(deck))
+        figures = BENCHES[bench](*inputs)
+    except (OSError, netlist.NetlistError, rawfile.RawFileError, measure.MeasureError) as error:
         print(f"error: {bench}: {error}", file=sys.stderr)
         return 1
     report(figures)

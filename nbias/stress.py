@@ -105,11 +105,7 @@ def main(arguments):
     deck_path = arguments[1] if len(arguments) > 1 else os.path.join(folder, "run.sp")
     print(f"reading {deck_path} and {raw_path}")
     try:
-        text = open(deck_path).read()
-        cells = os.path.join(os.path.dirname(deck_path), "cells.spice")
-        if os.path.exists(cells):
-            text = open(cells).read() + "\n" + text
-        devices = netlist.flatten(text, ("sky130_fd_pr__",))
+        devices = netlist.read_run(deck_path)
         print(f"checking {len(devices)} kit devices")
         figures = analyse(rawfile.read(raw_path), devices, "vdd", "xdut.")
     except (OSError, netlist.NetlistError, rawfile.RawFileError, measure.MeasureError) as error:
