@@ -74,7 +74,7 @@ plots: all
 # Run the longer checks outside CI
 # Each log lands in build/runs; doc/design_notes.rst records the results, failures too.
 LONGER := wakeup-slow wakeup-fast stress-slow stress-fast wakeup-fast-mismatch \
-          release-reset wakeup-no-reference
+          release-reset wakeup-no-reference comparator-offset stress-fast-cold crossings
 .PHONY: longer $(LONGER)
 longer: $(LONGER)
 
@@ -95,6 +95,20 @@ release-reset: all | build/runs
 
 wakeup-no-reference: all | build/runs
 	$(RUN) wakeup --corner tt --at vref=0 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
+
+comparator-offset: all | build/runs
+	signoff sim benches/blocks/blocks.toml nbias_comparator_offset --corner tt --samples 10 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
+
+# Run the crossings of the supply, temperature and process ranges
+CROSSINGS := benches/crossings/crossings.toml
+CROSSING_BENCHES := stress wakeup nbias_clkgen_timing nbias_pump_wake nbias_comparator_resolve \
+                    nbias_divider_step nbias_clamp_release
+
+stress-fast-cold: all | build/runs
+	signoff sim $(CROSSINGS) stress --corner ff_passives_slow --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
+
+crossings: all | build/runs
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
 
 # Run the block benches at one corner
 # Give CORNER=slow or CORNER=fast for the others.
