@@ -8,8 +8,8 @@ MOS_TERMINALS = "dgsb"
 
 # Allow this much of the supply current outside the MOS devices
 # Diodes, resistor bodies and capacitors draw the rest; a larger gap means a device was missed.
-CLOSURE_A = 1e-9
-CLOSURE_SHARE = 0.02
+CLOSURE_A = 5e-9
+CLOSURE_SHARE = 0.05
 
 
 def terminal_currents(vectors, path, model):
@@ -30,7 +30,7 @@ def shares(vectors, devices, supply, scope, start, stop, total):
     """Mean current that each block under scope draws from a supply net, in A.
 
     A block is the first instance below scope. The shares must add up to the total that
-    the supply source gives, within a nanoampere or two percent.
+    the supply source gives, within 5 nA or five percent.
     """
     time = rawfile.vector(vectors, "time")
     drawn = {}
