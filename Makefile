@@ -71,6 +71,15 @@ plots: all
 	$(RUN) wakeup regulate --corner tt --samples 0 --out build/signoff/nbias.sim.wakeup.regulate
 	$(PYTHON) -m nbias.plot $(DEMO)/wakeup/tt/wakeup.raw $(DEMO)/regulate/tt/regulate.raw doc/wakeup.png doc/ripple.png
 
+# Draw each layout into doc/
+# The PNG files doc/*_layout.png are written by this target.
+LAYOUT_PLOTS := $(patsubst build/gds/%.gds,doc/%_layout.png,$(LAYOUTS))
+.PHONY: layout-plots
+layout-plots: $(LAYOUT_PLOTS)
+
+doc/%_layout.png: build/gds/%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
 # Run the longer checks outside CI
 # Each log lands in build/runs; doc/design_notes.rst records the results, failures too.
 LONGER := wakeup-slow wakeup-fast stress-slow stress-fast wakeup-fast-mismatch \
