@@ -48,18 +48,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=2
 C {devices/lab_pin.sym} 0 70 0 1 {name=l30 lab=t1}
 C {devices/lab_pin.sym} 0 130 0 1 {name=l31 lab=b1}
 T {flying capacitor, about 1.5 pF (27 x 27 um)} 60 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN1 L=0.15 W=3 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MN1 L=0.15 W=3 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l32 lab=t1}
 C {devices/lab_pin.sym} 180 100 0 1 {name=l33 lab=t2}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l34 lab=VNEG}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l35 lab=VNEG}
-T {output switch, p-well at VNEG: 1.45 kohm at ss, -40 C, VGS 1 V (budget 3.5 kohm)} 260 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP1 L=0.15 W=8 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output switch, p-well at VNEG, low threshold: near VNEG = 0 its gate sits at ground, so its drain must fall a threshold below the p-well before it conducts; the low threshold keeps that forward bias under 0.4 V at fast (W = 3 um, more lets the switch conduct backwards in the dead time)} 260 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP1 L=0.15 W=4 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 180 -200 0 1 {name=l37 lab=t2}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l38 lab=t1}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l39 lab=w1}
-T {ground switch: 5.2 kohm at ss, -40 C, VSG 1 V, precharge in 5 time constants} 260 -220 0 0 0.2 0.2 {}
+T {ground switch, 10 kohm at ss, -40 C, VSG 1 V: it shares its gate drive with the output switch of the other plate, so a strong one grounds that switch's gate and forward-biases its drain early in wake-up; 3 time constants of precharge at slow} 260 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MPA1 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -230 0 1 {name=l40 lab=VSS}
 C {devices/lab_pin.sym} 480 -200 0 1 {name=l41 lab=t1}
@@ -111,18 +111,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 100 0 0 {name=C2 model=cap_mim_m3_1 W=27 
 C {devices/lab_pin.sym} 2000 70 0 1 {name=l72 lab=t2}
 C {devices/lab_pin.sym} 2000 130 0 1 {name=l73 lab=b2}
 T {flying capacitor, about 1.5 pF (27 x 27 um)} 2060 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=MN2 L=0.15 W=3 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 100 0 0 {name=MN2 L=0.15 W=3 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 70 0 1 {name=l74 lab=t2}
 C {devices/lab_pin.sym} 2180 100 0 1 {name=l75 lab=t1}
 C {devices/lab_pin.sym} 2220 130 0 1 {name=l76 lab=VNEG}
 C {devices/lab_pin.sym} 2220 100 0 1 {name=l77 lab=VNEG}
-T {output switch, p-well at VNEG: 1.45 kohm at ss, -40 C, VGS 1 V (budget 3.5 kohm)} 2260 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=MP2 L=0.15 W=8 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output switch, p-well at VNEG, low threshold: near VNEG = 0 its gate sits at ground, so its drain must fall a threshold below the p-well before it conducts; the low threshold keeps that forward bias under 0.4 V at fast (W = 3 um, more lets the switch conduct backwards in the dead time)} 2260 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=MP2 L=0.15 W=4 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -230 0 1 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 2180 -200 0 1 {name=l79 lab=t1}
 C {devices/lab_pin.sym} 2220 -170 0 1 {name=l80 lab=t2}
 C {devices/lab_pin.sym} 2220 -200 0 1 {name=l81 lab=w2}
-T {ground switch: 5.2 kohm at ss, -40 C, VSG 1 V, precharge in 5 time constants} 2260 -220 0 0 0.2 0.2 {}
+T {ground switch, 10 kohm at ss, -40 C, VSG 1 V: it shares its gate drive with the output switch of the other plate, so a strong one grounds that switch's gate and forward-biases its drain early in wake-up; 3 time constants of precharge at slow} 2260 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -200 0 0 {name=MPA2 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -230 0 1 {name=l82 lab=VSS}
 C {devices/lab_pin.sym} 2480 -200 0 1 {name=l83 lab=t2}
