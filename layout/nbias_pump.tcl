@@ -33,6 +33,17 @@ proc chunk {x y} {
     return [list [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $y2]
 }
 
+# Return the source or drain strip on one side of a gate
+# Thick-oxide devices keep their contacts further from the gate, so try a few offsets.
+proc strip {centre l direction} {
+    foreach offset {0.145 0.2 0.26 0.33} {
+        if {![catch {chunk [expr {$centre + $direction * ($l / 2.0 + $offset)}] 0.15} found]} {
+            return $found
+        }
+    }
+    error "no strip beside the gate at $centre"
+}
+
 # Device list of the left half, from the centre outward
 # Each entry: name, generator, W, L, left strip net, right strip net, gate net, body net.
 # The right half is the mirror image, with 1 and 2 exchanged in every net name.
@@ -45,7 +56,7 @@ set devices {
     MDC1  pfet_01v8 1    1    VDD     VDD     phb1  VDD
     MDP1a pfet_01v8 0.84 0.15 VDD     phb1    ph1   VDD
     MDN1a nfet_01v8 0.42 0.15 starve1 phb1    ph1   VSS
-    MDS1  nfet_01v8 0.42 4    VSS     starve1 VDD   VSS
+    MDS1  nfet_g5v0d10v5 0.42 2 VSS   starve1 VDD   VSS
     MDN1  nfet_01v8 0.42 0.6  VSS     b1      phb1  VSS
 }
 
@@ -89,8 +100,8 @@ foreach side {1 -1} {
         lassign $bbox x1 y1 x2 y2
         set centre [expr {($x1 + $x2) / 2}]
         set anchor [expr {$side > 0 ? $x1 - $gap : $x2 + $gap}]
-        set strip_left [chunk [expr {$centre - $l / 2.0 - 0.145}] 0.15]
-        set strip_right [chunk [expr {$centre + $l / 2.0 + 0.145}] 0.15]
+        set strip_left [strip $centre $l -1]
+        set strip_right [strip $centre $l 1]
         set gate_pad [chunk $centre [expr {[lindex $strip_left 1] - 0.335}]]
         set ring [chunk [expr {$side > 0 ? $x1 + 0.265 : $x2 - 0.265}] 0.0]
         if {$side > 0} {

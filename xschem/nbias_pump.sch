@@ -20,12 +20,12 @@ C {devices/lab_pin.sym} -380 -90 0 0 {name=l10 lab=phb1}
 C {devices/lab_pin.sym} -420 -60 0 0 {name=l11 lab=ph1}
 C {devices/lab_pin.sym} -380 -30 0 0 {name=l12 lab=starve1}
 C {devices/lab_pin.sym} -380 -60 0 0 {name=l13 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -400 80 0 0 {name=MDS1 L=4 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 80 0 0 {name=MDS1 L=2 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -380 50 0 0 {name=l14 lab=starve1}
 C {devices/lab_pin.sym} -420 80 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} -380 110 0 0 {name=l16 lab=VSS}
 C {devices/lab_pin.sym} -380 80 0 0 {name=l17 lab=VSS}
-T {current limit, gate static: the pull-up turns on over about 1 ns, so the fast rising plate does not kick the held plate above VDD through the cross-coupled switches} -340 60 0 0 0.2 0.2 {}
+T {current limit, gate static, thick oxide: the pull-up turns on over about 1 ns, so the fast rising plate does not kick the held plate above VDD through the cross-coupled switches; its drain dips below ground when ph falls, which a thin gate at VDD would not stand; L = 2 um matches the former thin L = 4 um at fast} -340 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -60 0 0 {name=MDC1 L=1 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 -90 0 0 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} -620 -60 0 0 {name=l19 lab=phb1}
@@ -83,12 +83,12 @@ C {devices/lab_pin.sym} 1620 -90 0 1 {name=l52 lab=phb2}
 C {devices/lab_pin.sym} 1580 -60 0 1 {name=l53 lab=ph2}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l54 lab=starve2}
 C {devices/lab_pin.sym} 1620 -60 0 1 {name=l55 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 80 0 0 {name=MDS2 L=4 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 80 0 0 {name=MDS2 L=2 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 50 0 1 {name=l56 lab=starve2}
 C {devices/lab_pin.sym} 1580 80 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 1620 110 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 1620 80 0 1 {name=l59 lab=VSS}
-T {current limit, gate static: the pull-up turns on over about 1 ns, so the fast rising plate does not kick the held plate above VDD through the cross-coupled switches} 1660 60 0 0 0.2 0.2 {}
+T {current limit, gate static, thick oxide: the pull-up turns on over about 1 ns, so the fast rising plate does not kick the held plate above VDD through the cross-coupled switches; its drain dips below ground when ph falls, which a thin gate at VDD would not stand; L = 2 um matches the former thin L = 4 um at fast} 1660 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -60 0 0 {name=MDC2 L=1 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -90 0 1 {name=l60 lab=VDD}
 C {devices/lab_pin.sym} 1380 -60 0 1 {name=l61 lab=phb2}
