@@ -8,12 +8,12 @@ snap internal
 box 0 0 0 0
 
 # Convert microns to internal units and back
-proc i {value} { return [expr {round($value * 200)}]i }
-proc u {value} { return [expr {$value / 200.0}] }
+proc internal {value} { return [expr {round($value * 200)}]i }
+proc microns {value} { return [expr {$value / 200.0}] }
 
 # Paint one rectangle in microns
 proc rect {layer x1 y1 x2 y2} {
-    box [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
+    box [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -21,10 +21,10 @@ proc rect {layer x1 y1 x2 y2} {
 # A generated contact is metal 1 framing its cut, so the chunk is the cut's row, narrower than the
 # metal by 0.03 um a side; widen it back.
 proc chunk {x y} {
-    box [i $x] [i $y] [i $x] [i $y]
+    box [internal $x] [internal $y] [internal $x] [internal $y]
     select clear
     select chunk allm1
-    set found [lmap value [select bbox] {u $value}]
+    set found [lmap value [select bbox] {microns $value}]
     select clear
     lassign $found x1 y1 x2 y2
     if {$x2 - $x1 < 0.1} {
@@ -66,7 +66,6 @@ set dnw_margin 2.2
 set dnw_clear 5.0
 set pitch 0.9
 set track 0.4
-set via 0.26
 
 # Mirror a net name into the right half
 proc mirror {net} { return [string map {1 2 2 1} $net] }
@@ -78,11 +77,11 @@ proc place {name generator w l anchor side} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$generator $name w $w l $l nf 1 guard 1 topc 0 botc 1 {*}$ring
     select cell $name
-    set bbox [lmap value [box values] {u $value}]
+    set bbox [lmap value [box values] {microns $value}]
     set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
     set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
     set x1 [expr {$side > 0 ? $anchor - $width : $anchor}]
-    move to [i $x1] [i [expr {-$height / 2}]]
+    move to [internal $x1] [internal [expr {-$height / 2}]]
     flatten -doinplace $name
     return [list $x1 [expr {-$height / 2}] [expr {$x1 + $width}] [expr {$height / 2}]]
 }
@@ -100,6 +99,8 @@ foreach side {1 -1} {
         lassign $bbox x1 y1 x2 y2
         set centre [expr {($x1 + $x2) / 2}]
         set anchor [expr {$side > 0 ? $x1 - $gap : $x2 + $gap}]
+        # Probe the generator's pads: the gate contact sits 0.335 um below the strips' cut rows,
+        # and the guard ring's metal runs 0.265 um inside the well edge.
         set strip_left [strip $centre $l -1]
         set strip_right [strip $centre $l 1]
         set gate_pad [chunk $centre [expr {[lindex $strip_left 1] - 0.335}]]
@@ -122,14 +123,14 @@ set dnw_left [expr {[lindex $dnw_device(1) 0] - $dnw_margin}]
 set dnw_right [expr {[lindex $dnw_device(-1) 2] + $dnw_margin}]
 set dnw_bottom [expr {[lindex $dnw_device(1) 1] - $dnw_margin}]
 set dnw_top [expr {[lindex $dnw_device(1) 3] + $dnw_margin}]
-box [i $dnw_left] [i $dnw_bottom] [i $dnw_right] [i $dnw_top]
+box [internal $dnw_left] [internal $dnw_bottom] [internal $dnw_right] [internal $dnw_top]
 sky130::deep_nwell_draw
 puts [format "nbias_pump: deep n-well %.2f x %.2f um" [expr {$dnw_right - $dnw_left}] [expr {$dnw_top - $dnw_bottom}]]
 
 # Tap the deep n-well ring to VDD beside the switches
 set tap_x [expr {$dnw_left + 1.0}]
 set ring_y [expr {$dnw_top + 0.03}]
-box [i $tap_x] [i [expr {$ring_y - 0.085}]] [i [expr {$tap_x + 0.6}]] [i [expr {$ring_y + 0.085}]]
+box [internal $tap_x] [internal [expr {$ring_y - 0.085}]] [internal [expr {$tap_x + 0.6}]] [internal [expr {$ring_y + 0.085}]]
 sky130::mcon_draw
 lappend terminals [list VDD up [list $tap_x [expr {$ring_y - 0.115}] [expr {$tap_x + 0.6}] [expr {$ring_y + 0.115}]]]
 
@@ -209,18 +210,18 @@ foreach side {1 -1} {
     select cell $name
     if {$side < 0} { sideways }
     select cell $name
-    set bbox [lmap value [box values] {u $value}]
+    set bbox [lmap value [box values] {microns $value}]
     set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
     set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
     set centre [expr {$side * $cap_x}]
-    move to [i [expr {$centre - $width / 2}]] [i [expr {$cap_y - $height / 2}]]
+    move to [internal [expr {$centre - $width / 2}]] [internal [expr {$cap_y - $height / 2}]]
     select cell $name
-    set cap_box($side) [lmap value [box values] {u $value}]
+    set cap_box($side) [lmap value [box values] {microns $value}]
 }
 
 # Draw a via stack from metal 2 to metal 3
 proc via2 {x y} {
-    box [i [expr {$x - 0.2}]] [i [expr {$y - 0.2}]] [i [expr {$x + 0.2}]] [i [expr {$y + 0.2}]]
+    box [internal [expr {$x - 0.2}]] [internal [expr {$y - 0.2}]] [internal [expr {$x + 0.2}]] [internal [expr {$y + 0.2}]]
     sky130::via2_draw
 }
 
@@ -237,7 +238,7 @@ foreach side {1 -1} {
     via2 $bottom_x $track_y(up,$bottom)
     lappend reach(up,$bottom) $bottom_x
     rect metal4 [expr {$top_x - 0.5}] [expr {$y1 + 2.0}] [expr {$top_x + 0.5}] [expr {$y1 - 3.1}]
-    box [i [expr {$top_x - 0.3}]] [i [expr {$y1 - 3.0}]] [i [expr {$top_x + 0.3}]] [i [expr {$y1 - 2.4}]]
+    box [internal [expr {$top_x - 0.3}]] [internal [expr {$y1 - 3.0}]] [internal [expr {$top_x + 0.3}]] [internal [expr {$y1 - 2.4}]]
     sky130::via3_draw
     rect metal3 [expr {$top_x - 0.4}] [expr {$y1 - 2.4}] [expr {$top_x + 0.4}] $track_y(up,$top)
     via2 $top_x $track_y(up,$top)
@@ -258,7 +259,7 @@ foreach {net direction} {VDD up VSS up ph1 down ph2 down VNEG up} {
     set xs [lsort -real $reach($direction,$net)]
     set x [lindex $xs 0]
     set y $track_y($direction,$net)
-    box [i [expr {$x - 0.1}]] [i [expr {$y - 0.1}]] [i [expr {$x + 0.1}]] [i [expr {$y + 0.1}]]
+    box [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
     label $net FreeSans 0.3um 0 0 0 c metal2
     port make $order
     port use [expr {$net in {VDD VSS} ? ($net eq "VDD" ? "power" : "ground") : "signal"}]
