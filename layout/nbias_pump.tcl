@@ -52,9 +52,9 @@ set devices {
     MP1   pfet_01v8 4    0.15 VSS     t1      t2    w1
     MPA1  pfet_01v8 0.42 0.15 VSS     w1      t1    w1
     MPB1  pfet_01v8 0.84 0.15 t1      w1      VSS   w1
-    MDP1  pfet_01v8 4    0.15 VDD     b1      phb1  VDD
+    MDP1  pfet_01v8_hvt 4 0.15 VDD     b1      phb1  VDD
     MDC1  pfet_01v8 1    1    VDD     VDD     phb1  VDD
-    MDP1a pfet_01v8 0.84 0.15 VDD     phb1    ph1   VDD
+    MDP1a pfet_01v8_hvt 0.84 0.15 VDD     phb1    ph1   VDD
     MDN1a nfet_01v8 0.42 0.15 starve1 phb1    ph1   VSS
     MDS1  nfet_g5v0d10v5 0.42 2 VSS   starve1 VDD   VSS
     MDN1  nfet_01v8 0.42 0.6  VSS     b1      phb1  VSS

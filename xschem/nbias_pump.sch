@@ -9,12 +9,12 @@ C {devices/iopin.sym} -600 -370 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -600 -340 0 0 {name=p3 lab=ph1}
 C {devices/ipin.sym} -600 -310 0 0 {name=p4 lab=ph2}
 C {devices/iopin.sym} -600 -280 0 0 {name=p5 lab=VNEG}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=MDP1a L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -400 -200 0 0 {name=MDP1a L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} -380 -230 0 0 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} -420 -200 0 0 {name=l7 lab=ph1}
 C {devices/lab_pin.sym} -380 -170 0 0 {name=l8 lab=phb1}
 C {devices/lab_pin.sym} -380 -200 0 0 {name=l9 lab=VDD}
-T {input inverter, minimum size} -340 -220 0 0 0.2 0.2 {}
+T {input inverter, minimum size, high threshold: at ff, 105 C a standard PMOS of 0.84 um leaks 76 nA in power-down, this one 0.3 nA} -340 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -60 0 0 {name=MDN1a L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -90 0 0 {name=l10 lab=phb1}
 C {devices/lab_pin.sym} -420 -60 0 0 {name=l11 lab=ph1}
@@ -32,12 +32,12 @@ C {devices/lab_pin.sym} -620 -60 0 0 {name=l19 lab=phb1}
 C {devices/lab_pin.sym} -580 -30 0 0 {name=l20 lab=VDD}
 C {devices/lab_pin.sym} -580 -60 0 0 {name=l21 lab=VDD}
 T {gate capacitor, inverted while phb is low: holds phb at ground against the input edge, since its pull-down is current-limited} -540 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 0 {name=MDP1 L=0.15 W=4 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 -200 0 0 {name=MDP1 L=0.15 W=4 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} -180 -230 0 0 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} -220 -200 0 0 {name=l23 lab=phb1}
 C {devices/lab_pin.sym} -180 -170 0 0 {name=l24 lab=b1}
 C {devices/lab_pin.sym} -180 -200 0 0 {name=l25 lab=VDD}
-T {strong pull-up: rising plate leads, 1.5 pF in about 2 ns} -140 -220 0 0 0.2 0.2 {}
+T {strong pull-up: rising plate leads, 1.5 pF in about 2 ns; high threshold, since a standard PMOS of 4 um leaks 0.51 uA at ff, 105 C with its plate parked low} -140 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -60 0 0 {name=MDN1 L=0.6 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -90 0 0 {name=l26 lab=b1}
 C {devices/lab_pin.sym} -220 -60 0 0 {name=l27 lab=phb1}
@@ -72,12 +72,12 @@ C {devices/lab_pin.sym} 480 -60 0 1 {name=l45 lab=VSS}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l46 lab=w1}
 C {devices/lab_pin.sym} 520 -60 0 1 {name=l47 lab=w1}
 T {bulk selector: well follows the plate above ground} 560 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MDP2a L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -200 0 0 {name=MDP2a L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -230 0 1 {name=l48 lab=VDD}
 C {devices/lab_pin.sym} 1580 -200 0 1 {name=l49 lab=ph2}
 C {devices/lab_pin.sym} 1620 -170 0 1 {name=l50 lab=phb2}
 C {devices/lab_pin.sym} 1620 -200 0 1 {name=l51 lab=VDD}
-T {input inverter, minimum size} 1660 -220 0 0 0.2 0.2 {}
+T {input inverter, minimum size, high threshold: at ff, 105 C a standard PMOS of 0.84 um leaks 76 nA in power-down, this one 0.3 nA} 1660 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -60 0 0 {name=MDN2a L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -90 0 1 {name=l52 lab=phb2}
 C {devices/lab_pin.sym} 1580 -60 0 1 {name=l53 lab=ph2}
@@ -95,12 +95,12 @@ C {devices/lab_pin.sym} 1380 -60 0 1 {name=l61 lab=phb2}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l62 lab=VDD}
 C {devices/lab_pin.sym} 1420 -60 0 1 {name=l63 lab=VDD}
 T {gate capacitor, inverted while phb is low: holds phb at ground against the input edge, since its pull-down is current-limited} 1460 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MDP2 L=0.15 W=4 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 -200 0 0 {name=MDP2 L=0.15 W=4 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -230 0 1 {name=l64 lab=VDD}
 C {devices/lab_pin.sym} 1780 -200 0 1 {name=l65 lab=phb2}
 C {devices/lab_pin.sym} 1820 -170 0 1 {name=l66 lab=b2}
 C {devices/lab_pin.sym} 1820 -200 0 1 {name=l67 lab=VDD}
-T {strong pull-up: rising plate leads, 1.5 pF in about 2 ns} 1860 -220 0 0 0.2 0.2 {}
+T {strong pull-up: rising plate leads, 1.5 pF in about 2 ns; high threshold, since a standard PMOS of 4 um leaks 0.51 uA at ff, 105 C with its plate parked low} 1860 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -60 0 0 {name=MDN2 L=0.6 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -90 0 1 {name=l68 lab=b2}
 C {devices/lab_pin.sym} 1780 -60 0 1 {name=l69 lab=phb2}
