@@ -1,6 +1,7 @@
 * Nbias top level
 
 .include nbias_wires.spice
+.include nbias_pump_wells.spice
 
 * Bridge levels follow the corner's supply
 .model nbias_logic_in adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd})
@@ -23,6 +24,7 @@ xbuffer_ready raw_ready VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2
 * Place the analog blocks
 xclkgen VDD VSS CLK bias_en pump_en go cmp_clk ph1 ph2 nbias_clkgen
 xpump VDD VSS ph1 ph2 VNEG nbias_pump
+xpump_wells VDD VSS VNEG nbias_pump_wells
 xcomparator VDD VSS cmp_clk vfb vzero go nbias_comparator
 xdivider VDD VSS VREF bias_en VNEG vfb vzero nbias_divider
 xclamp VDD VSS clamp_on VNEG nbias_clamp
