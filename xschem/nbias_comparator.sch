@@ -22,42 +22,42 @@ C {devices/lab_pin.sym} -20 -480 0 0 {name=l6 lab=decided}
 C {devices/lab_pin.sym} 20 -450 0 1 {name=l7 lab=cs}
 C {devices/lab_pin.sym} 20 -480 0 1 {name=l8 lab=VDD}
 T {self-timed stop: opens once outputs differ} 60 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -360 0 0 {name=Minp L=1.44 W=3 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 -360 0 0 {name=Minp L=2 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} -180 -390 0 1 {name=l9 lab=cs}
 C {devices/lab_pin.sym} -220 -360 0 0 {name=l10 lab=inp}
 C {devices/lab_pin.sym} -180 -330 0 1 {name=l11 lab=xa}
 C {devices/lab_pin.sym} -180 -360 0 1 {name=l12 lab=cs}
-T {W*L 4.3 um2 for offset; well on cs} -140 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -360 0 0 {name=Minn L=1.44 W=3 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {hvt, W*L 8 um2: 2.8 mV offset sigma of the pair; the higher threshold keeps it saturated while the latch conducts; well on cs} -140 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -360 0 0 {name=Minn L=2 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -390 0 1 {name=l13 lab=cs}
 C {devices/lab_pin.sym} 180 -360 0 0 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 220 -330 0 1 {name=l15 lab=xb}
 C {devices/lab_pin.sym} 220 -360 0 1 {name=l16 lab=cs}
-T {W*L 4.3 um2 for offset; well on cs} 260 -400 0 0 0.2 0.2 {}
+T {hvt, W*L 8 um2: 2.8 mV offset sigma of the pair; the higher threshold keeps it saturated while the latch conducts; well on cs} 260 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -240 0 0 {name=Mlatchpa L=0.15 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -270 0 1 {name=l17 lab=xa}
 C {devices/lab_pin.sym} -220 -240 0 0 {name=l18 lab=ob}
 C {devices/lab_pin.sym} -180 -210 0 1 {name=l19 lab=oa}
 C {devices/lab_pin.sym} -180 -240 0 1 {name=l20 lab=cs}
-T {wide, short: cascodes the input pair, so its own Vt mismatch counts less; well on cs} -140 -280 0 0 0.2 0.2 {}
+T {wide, short: cascodes the input pair, so its own Vt mismatch counts less (lvt leaks at fast and drains cs after the stop); well on cs} -140 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -240 0 0 {name=Mlatchpb L=0.15 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l21 lab=xb}
 C {devices/lab_pin.sym} 180 -240 0 0 {name=l22 lab=oa}
 C {devices/lab_pin.sym} 220 -210 0 1 {name=l23 lab=ob}
 C {devices/lab_pin.sym} 220 -240 0 1 {name=l24 lab=cs}
-T {wide, short: cascodes the input pair, so its own Vt mismatch counts less; well on cs} 260 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -120 0 0 {name=Mlatchna L=0.3 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {wide, short: cascodes the input pair, so its own Vt mismatch counts less (lvt leaks at fast and drains cs after the stop); well on cs} 260 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -120 0 0 {name=Mlatchna L=0.5 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -150 0 1 {name=l25 lab=oa}
 C {devices/lab_pin.sym} -220 -120 0 0 {name=l26 lab=ob}
 C {devices/lab_pin.sym} -180 -90 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} -180 -120 0 1 {name=l28 lab=VSS}
-T {L 0.3: regenerates within 1 ns at tt, small offset share} -140 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -120 0 0 {name=Mlatchnb L=0.3 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W*L 1 um2: small offset share; regenerates within 2 ns at tt} -140 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -120 0 0 {name=Mlatchnb L=0.5 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -150 0 1 {name=l29 lab=ob}
 C {devices/lab_pin.sym} 180 -120 0 0 {name=l30 lab=oa}
 C {devices/lab_pin.sym} 220 -90 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 220 -120 0 1 {name=l32 lab=VSS}
-T {L 0.3: regenerates within 1 ns at tt, small offset share} 260 -160 0 0 0.2 0.2 {}
+T {W*L 1 um2: small offset share; regenerates within 2 ns at tt} 260 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -120 0 0 {name=Mresetoa L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -480 -150 0 1 {name=l33 lab=oa}
 C {devices/lab_pin.sym} -520 -120 0 0 {name=l34 lab=reset}
@@ -70,18 +70,18 @@ C {devices/lab_pin.sym} 480 -120 0 0 {name=l38 lab=reset}
 C {devices/lab_pin.sym} 520 -90 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 520 -120 0 1 {name=l40 lab=VSS}
 T {minimum: light load on ob} 560 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 -300 0 0 {name=Mresetxa L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -300 0 0 {name=Mresetxa L=0.5 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -480 -330 0 1 {name=l41 lab=xa}
 C {devices/lab_pin.sym} -520 -300 0 0 {name=l42 lab=reset}
 C {devices/lab_pin.sym} -480 -270 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} -480 -300 0 1 {name=l44 lab=VSS}
-T {minimum: light load on xa} -440 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=Mresetxb L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W*L 0.5 um2: the release of xa sets a share of the offset (a minimum device gave 3.8 mV)} -440 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=Mresetxb L=0.5 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l45 lab=xb}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l46 lab=reset}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l48 lab=VSS}
-T {minimum: light load on xb} 560 -340 0 0 0.2 0.2 {}
+T {W*L 0.5 um2: the release of xa sets a share of the offset (a minimum device gave 3.8 mV)} 560 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=Mresetp L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -630 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=l50 lab=cmp_clk}
@@ -142,51 +142,51 @@ C {devices/lab_pin.sym} 880 240 0 0 {name=l86 lab=obb}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 920 240 0 1 {name=l88 lab=VSS}
 T {minimum} 960 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=Mgopa L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -330 0 1 {name=l89 lab=VDD}
-C {devices/lab_pin.sym} 1680 -300 0 0 {name=l90 lab=obb}
-C {devices/lab_pin.sym} 1720 -270 0 1 {name=l91 lab=go}
-C {devices/lab_pin.sym} 1720 -300 0 1 {name=l92 lab=VDD}
-T {minimum: go drives one gate input} 1760 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=Mgopb L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -330 0 1 {name=l93 lab=VDD}
-C {devices/lab_pin.sym} 2080 -300 0 0 {name=l94 lab=gob}
-C {devices/lab_pin.sym} 2120 -270 0 1 {name=l95 lab=go}
-C {devices/lab_pin.sym} 2120 -300 0 1 {name=l96 lab=VDD}
-T {minimum} 2160 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -180 0 0 {name=Mgona L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -210 0 1 {name=l97 lab=go}
-C {devices/lab_pin.sym} 1680 -180 0 0 {name=l98 lab=obb}
-C {devices/lab_pin.sym} 1720 -150 0 1 {name=l99 lab=gomid}
-C {devices/lab_pin.sym} 1720 -180 0 1 {name=l100 lab=VSS}
-T {minimum} 1760 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -60 0 0 {name=Mgonb L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -90 0 1 {name=l101 lab=gomid}
-C {devices/lab_pin.sym} 1680 -60 0 0 {name=l102 lab=gob}
-C {devices/lab_pin.sym} 1720 -30 0 1 {name=l103 lab=VSS}
-C {devices/lab_pin.sym} 1720 -60 0 1 {name=l104 lab=VSS}
-T {minimum} 1760 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 60 0 0 {name=Mgobpa L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 30 0 1 {name=l105 lab=VDD}
-C {devices/lab_pin.sym} 1680 60 0 0 {name=l106 lab=oab}
-C {devices/lab_pin.sym} 1720 90 0 1 {name=l107 lab=gob}
-C {devices/lab_pin.sym} 1720 60 0 1 {name=l108 lab=VDD}
-T {minimum} 1760 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 60 0 0 {name=Mgobpb L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 30 0 1 {name=l109 lab=VDD}
-C {devices/lab_pin.sym} 2080 60 0 0 {name=l110 lab=go}
-C {devices/lab_pin.sym} 2120 90 0 1 {name=l111 lab=gob}
-C {devices/lab_pin.sym} 2120 60 0 1 {name=l112 lab=VDD}
-T {minimum} 2160 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 180 0 0 {name=Mgobna L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 150 0 1 {name=l113 lab=gob}
-C {devices/lab_pin.sym} 1680 180 0 0 {name=l114 lab=oab}
-C {devices/lab_pin.sym} 1720 210 0 1 {name=l115 lab=gobmid}
-C {devices/lab_pin.sym} 1720 180 0 1 {name=l116 lab=VSS}
-T {minimum} 1760 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=Mgobnb L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 270 0 1 {name=l117 lab=gobmid}
-C {devices/lab_pin.sym} 1680 300 0 0 {name=l118 lab=go}
-C {devices/lab_pin.sym} 1720 330 0 1 {name=l119 lab=VSS}
-C {devices/lab_pin.sym} 1720 300 0 1 {name=l120 lab=VSS}
-T {minimum} 1760 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 -300 0 0 {name=Msetgo L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -330 0 1 {name=l204 lab=VDD}
+C {devices/lab_pin.sym} 1680 -300 0 0 {name=l205 lab=obb}
+C {devices/lab_pin.sym} 1720 -270 0 1 {name=l206 lab=state}
+C {devices/lab_pin.sym} 1720 -300 0 1 {name=l207 lab=VDD}
+T {hvt: sets the latch when ob wins, overpowers the keeper NMOS at slow, leaks little at fast} 1760 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 -300 0 0 {name=Mcleargo L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -330 0 1 {name=l208 lab=VDD}
+C {devices/lab_pin.sym} 2080 -300 0 0 {name=l209 lab=oab}
+C {devices/lab_pin.sym} 2120 -270 0 1 {name=l210 lab=stateb}
+C {devices/lab_pin.sym} 2120 -300 0 1 {name=l211 lab=VDD}
+T {hvt: clears the latch when oa wins, overpowers the keeper NMOS at slow, leaks little at fast} 2160 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -60 0 0 {name=Mkeeppa L=2 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -90 0 1 {name=l212 lab=VDD}
+C {devices/lab_pin.sym} 1680 -60 0 0 {name=l213 lab=stateb}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l214 lab=state}
+C {devices/lab_pin.sym} 1720 -60 0 1 {name=l215 lab=VDD}
+T {weak keeper: holds state between decisions} 1760 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 60 0 0 {name=Mkeepna L=2 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l216 lab=state}
+C {devices/lab_pin.sym} 1680 60 0 0 {name=l217 lab=stateb}
+C {devices/lab_pin.sym} 1720 90 0 1 {name=l218 lab=VSS}
+C {devices/lab_pin.sym} 1720 60 0 1 {name=l219 lab=VSS}
+T {weak keeper: yields to Msetgo} 1760 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -60 0 0 {name=Mkeeppb L=2 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -90 0 1 {name=l220 lab=VDD}
+C {devices/lab_pin.sym} 2080 -60 0 0 {name=l221 lab=state}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l222 lab=stateb}
+C {devices/lab_pin.sym} 2120 -60 0 1 {name=l223 lab=VDD}
+T {weak keeper: holds stateb between decisions} 2160 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 60 0 0 {name=Mkeepnb L=2 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=l224 lab=stateb}
+C {devices/lab_pin.sym} 2080 60 0 0 {name=l225 lab=state}
+C {devices/lab_pin.sym} 2120 90 0 1 {name=l226 lab=VSS}
+C {devices/lab_pin.sym} 2120 60 0 1 {name=l227 lab=VSS}
+T {weak keeper: yields to Mcleargo} 2160 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 240 0 0 {name=Mgop L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 210 0 1 {name=l228 lab=VDD}
+C {devices/lab_pin.sym} 1680 240 0 0 {name=l229 lab=stateb}
+C {devices/lab_pin.sym} 1720 270 0 1 {name=l230 lab=go}
+C {devices/lab_pin.sym} 1720 240 0 1 {name=l231 lab=VDD}
+T {output inverter: go drives one gate input} 1760 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 360 0 0 {name=Mgon L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 330 0 1 {name=l232 lab=go}
+C {devices/lab_pin.sym} 1680 360 0 0 {name=l233 lab=stateb}
+C {devices/lab_pin.sym} 1720 390 0 1 {name=l234 lab=VSS}
+C {devices/lab_pin.sym} 1720 360 0 1 {name=l235 lab=VSS}
+T {output inverter: minimum} 1760 320 0 0 0.2 0.2 {}

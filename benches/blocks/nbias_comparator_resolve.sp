@@ -49,7 +49,7 @@ Xloadzero gozero 0 0 vbench vbench loadzero sky130_fd_sc_hd__inv_1
 Xloadoff gooff 0 0 vbench vbench loadoff sky130_fd_sc_hd__inv_1
 
 * Start the latch in the state opposite to the first decision
-.ic v(goalt)=0
+.ic v(goalt)=0 v(xalt.state)=0
 
 .control
 set num_threads=1
