@@ -61,9 +61,9 @@ set devices {
     Mdecidedpb  pfet_01v8     0.42 0.15  VDD        obb      decided    VDD
     Msetgo      pfet_01v8_hvt 1    0.15  state      obb      VDD        VDD
     Mcleargo    pfet_01v8_hvt 1    0.15  stateb     oab      VDD        VDD
-    Mkeeppa     pfet_01v8     0.42 2     state      stateb   VDD        VDD
+    Mkeeppa     pfet_01v8_hvt 0.42 0.15  state      stateb   VDD        VDD
     Mkeepna     nfet_01v8     0.42 2     state      stateb   VSS        VSS
-    Mkeeppb     pfet_01v8     0.42 2     stateb     state    VDD        VDD
+    Mkeeppb     pfet_01v8_hvt 0.42 0.15  stateb     state    VDD        VDD
     Mkeepnb     nfet_01v8     0.42 2     stateb     state    VSS        VSS
     Mgop        pfet_01v8     0.84 0.15  go         stateb   VDD        VDD
     Mgon        nfet_01v8     0.42 0.15  go         stateb   VSS        VSS

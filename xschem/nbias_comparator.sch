@@ -154,30 +154,30 @@ C {devices/lab_pin.sym} 2080 -300 0 0 {name=l209 lab=oab}
 C {devices/lab_pin.sym} 2120 -270 0 1 {name=l210 lab=stateb}
 C {devices/lab_pin.sym} 2120 -300 0 1 {name=l211 lab=VDD}
 T {hvt: clears the latch when oa wins, overpowers the keeper NMOS at slow, leaks little at fast} 2160 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -60 0 0 {name=Mkeeppa L=2 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 -60 0 0 {name=Mkeeppa L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -90 0 1 {name=l212 lab=VDD}
 C {devices/lab_pin.sym} 1680 -60 0 0 {name=l213 lab=stateb}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l214 lab=state}
 C {devices/lab_pin.sym} 1720 -60 0 1 {name=l215 lab=VDD}
-T {weak keeper: holds state between decisions} 1760 -100 0 0 0.2 0.2 {}
+T {hvt, short: clamps the kick of the set gate above VDD, leaks little at fast; never fights the set device} 1760 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 60 0 0 {name=Mkeepna L=2 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l216 lab=state}
 C {devices/lab_pin.sym} 1680 60 0 0 {name=l217 lab=stateb}
 C {devices/lab_pin.sym} 1720 90 0 1 {name=l218 lab=VSS}
 C {devices/lab_pin.sym} 1720 60 0 1 {name=l219 lab=VSS}
-T {weak keeper: yields to Msetgo} 1760 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -60 0 0 {name=Mkeeppb L=2 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L 2, weak: yields to Msetgo at slow} 1760 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 -60 0 0 {name=Mkeeppb L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -90 0 1 {name=l220 lab=VDD}
 C {devices/lab_pin.sym} 2080 -60 0 0 {name=l221 lab=state}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l222 lab=stateb}
 C {devices/lab_pin.sym} 2120 -60 0 1 {name=l223 lab=VDD}
-T {weak keeper: holds stateb between decisions} 2160 -100 0 0 0.2 0.2 {}
+T {hvt, short: clamps the kick of the set gate above VDD, leaks little at fast; never fights the set device} 2160 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 60 0 0 {name=Mkeepnb L=2 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l224 lab=stateb}
 C {devices/lab_pin.sym} 2080 60 0 0 {name=l225 lab=state}
 C {devices/lab_pin.sym} 2120 90 0 1 {name=l226 lab=VSS}
 C {devices/lab_pin.sym} 2120 60 0 1 {name=l227 lab=VSS}
-T {weak keeper: yields to Mcleargo} 2160 20 0 0 0.2 0.2 {}
+T {L 2, weak: yields to Mcleargo at slow} 2160 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 240 0 0 {name=Mgop L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 210 0 1 {name=l228 lab=VDD}
 C {devices/lab_pin.sym} 1680 240 0 0 {name=l229 lab=stateb}
