@@ -33,8 +33,8 @@ czero vzero 0 6p
 
 .control
 set num_threads=1
-save v(clock_pulse) v(cmp_clk) v(go) v(vfb) v(vdd) i(vcomparator)
+save v(cmp_clk) v(go) v(vfb) v(vzero) v(vdd) i(vcomparator)
 tran 0.1n 1.5u
-write comparator.raw v(cmp_clk) v(go) v(vfb) v(vdd) i(vcomparator)
+write comparator.raw v(cmp_clk) v(go) v(vfb) v(vzero) v(vdd) i(vcomparator)
 .endc
 .end

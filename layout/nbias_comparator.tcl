@@ -70,8 +70,12 @@ set devices {
 }
 
 # Tracks of each channel, nearest the row first
-set upper_nets {decided reset cmp_clk ob oa inp inn cs oab obb state stateb}
-set lower_nets {VSS VDD cs tail xa xb oa ob oab obb reset decided decidedmid state stateb go}
+# The two nets of a pair run side by side between VSS shields, and the tracks
+# of the core's pairs span their own mirror images, so both nets see the same
+# neighbours and cross the same stubs, and the coupling adds no offset.
+# A track between the row and those pairs spans the whole core if it reaches it.
+set upper_nets {decided reset cmp_clk cs shield1 inp inn shield2 ob oa shield3 oab obb state stateb}
+set lower_nets {VSS VDD cs shield5 xa xb shield6 oa ob shield7 oab obb state stateb tail reset decided decidedmid go}
 
 # Geometry of the kit generator's nf=1 devices, from the device centre
 # The contact stripes of source and drain sit at L/2 + 0.145 either side, the
@@ -89,16 +93,34 @@ foreach net $upper_nets {
 foreach net $lower_nets {
     set lower_y($net) [expr {$lower_first - $pitch * [lsearch $lower_nets $net]}]
 }
+set shields {}
+foreach net [concat $upper_nets $lower_nets] {
+    if {[string match shield* $net]} {
+        if {[info exists upper_y($net)] && [lsearch $upper_nets $net] >= 0} {
+            lappend shields $upper_y($net)
+        } else {
+            lappend shields $lower_y($net)
+        }
+    }
+}
+set upper_nets [lsearch -all -inline -not -glob $upper_nets shield*]
+set lower_nets [lsearch -all -inline -not -glob $lower_nets shield*]
 
 # Place the devices
 puts "nbias_comparator: placing [expr {[llength $devices] / 8}] devices"
+# Abut the guard rings of neighbours of one kind and one body, whose wells
+# and taps then merge, and space the others for the well rules.
 set x 0.0
 set previous 0.0
+set previous_kind ""
 set names {}
 foreach {name device width length left gate right body} $devices {
     set half [expr {$length / 2.0 + 1.0}]
-    set x [expr {$x + $previous + $gap + $half}]
+    set kind "[string index $device 0]$body"
+    set space [expr {$kind eq $previous_kind ? -0.4 : $gap}]
+    set x [expr {$x + $previous + $space + $half}]
     set previous $half
+    set previous_kind $kind
     set centre($name) $x
     lappend names $name
 
@@ -114,6 +136,15 @@ foreach {name device width length left gate right body} $devices {
     select clear
 }
 set row_end [expr {$x + $previous + $gap}]
+set axis [expr {($centre(Minn1) + $centre(Minn2)) / 2}]
+set core_start [expr {$centre(Mdecidedpa) - 1.2}]
+set core_end [expr {$centre(Mdecidedpb) + 1.2}]
+
+# Mirror an x position about the centre line
+proc mirror {x} {
+    global axis
+    return [expr {2 * $axis - $x}]
+}
 
 # Flatten the devices into the block
 # Wires then merge with the generated metal, so Magic checks them as one shape.
@@ -176,8 +207,9 @@ foreach {name device width length left gate right body} $devices {
     # Fill out the unused gate contact below the channel to the metal1 minimum area
     rect metal1 [expr {$xc - 0.16}] [expr {-$pad - 0.26}] [expr {$xc + 0.16}] [expr {-$pad}]
 
-    # Body through the lower left corner of the guard ring
-    set xb [expr {$xc - $length / 2.0 - 0.715}]
+    # Body through the outer lower corner of the guard ring
+    set outward [expr {$xc < $axis ? -1 : 1}]
+    set xb [expr {$xc + $outward * ($length / 2.0 + 0.715)}]
     set yb [expr {-$ring_y + 0.085}]
     cut mcon [expr {$xb - 0.085}] [expr {$yb - 0.085}] [expr {$xb + 0.085}] [expr {$yb + 0.085}]
     rect metal1 [expr {$xb - 0.16}] [expr {$yb - 0.16}] [expr {$xb + 0.16}] [expr {$yb + 0.16}]
@@ -186,22 +218,29 @@ foreach {name device width length left gate right body} $devices {
 }
 
 # Join the two tracks of a net with metal4 in the gap after a device
+# The joins of a pair's two nets sit in mirror-image gaps.
 set joins {
     reset Mresetp 0 decided Mstop 0 oab Mdecidedna 0 oa Mbufna 0
-    ob Mbufnb 0 obb Mdecidednb 0 cs Mlatchpa 0 state Mcleargo 0
-    stateb Mkeepnb 0
+    ob Mresetob 0 obb Mbufpb 0 cs Mlatchpa 0 cs Mdummyb 0
+    state Mcleargo 0 stateb Mkeepnb 0
 }
 puts "nbias_comparator: joining the channels"
 foreach {net after offset} $joins {
     set index [lsearch $names $after]
     set next [lindex $names [expr {$index + 1}]]
-    set xj [expr {($centre($after) + $centre($next)) / 2 + $offset}]
+    set xj [expr {round((($centre($after) + $centre($next)) / 2 + $offset) / 0.01) * 0.01}]
     rect metal4 [expr {$xj - 0.17}] [expr {$lower_y($net) - 0.17}] [expr {$xj + 0.17}] [expr {$upper_y($net) + 0.17}]
     cut via3 [expr {$xj - 0.16}] [expr {$lower_y($net) - 0.16}] [expr {$xj + 0.16}] [expr {$lower_y($net) + 0.16}]
     cut via3 [expr {$xj - 0.16}] [expr {$upper_y($net) - 0.16}] [expr {$xj + 0.16}] [expr {$upper_y($net) + 0.16}]
     lappend upper_taps($net) $xj
     lappend lower_taps($net) $xj
 }
+
+# Lengthen the xa track at both ends to balance its load against xb
+# The outer fingers of the common centroid carry xa and the inner ones xb, so
+# their wiring differs by a fraction of a femtofarad, and the comparator moves
+# by about 9 mV a femtofarad of imbalance on xa and xb (extracted, tt).
+set trim(xa) 0.4
 
 # Draw the metal3 tracks
 puts "nbias_comparator: drawing the tracks"
@@ -221,9 +260,17 @@ foreach {channel nets} [list upper $upper_nets lower $lower_nets] {
         set start [expr {[tcl::mathfunc::min {*}$taps] - 0.3}]
         set end [expr {[tcl::mathfunc::max {*}$taps] + 0.3}]
 
-        # Run each port to the left edge for its label
-        if {$net in $ports} {
-            set start 0.0
+        if {$net in {inp inn xa xb oa ob}} {
+            set first $start
+            set start [expr {min($start, [mirror $end])}]
+            set end [expr {max($end, [mirror $first])}]
+        } elseif {$net in {decided reset cmp_clk cs VDD VSS} && $start < $core_end && $end > $core_start} {
+            set start [expr {min($start, $core_start)}]
+            set end [expr {max($end, $core_end)}]
+        }
+        if {$channel eq "lower" && [info exists trim($net)]} {
+            set start [expr {$start - $trim($net)}]
+            set end [expr {$end + $trim($net)}]
         }
         rect metal3 $start [expr {$y - 0.17}] $end [expr {$y + 0.17}]
         if {$net in $ports} {
@@ -231,6 +278,24 @@ foreach {channel nets} [list upper $upper_nets lower $lower_nets] {
             label $net c metal3
             port make
         }
+    }
+}
+
+# Tie the shields to VSS through metal4 in the two mirrored gaps beside the core
+puts "nbias_comparator: drawing the shields"
+set spines [list [expr {round(($centre(Mresetn) + $centre(Mdecidedpa)) / 0.02) * 0.01}]]
+lappend spines [mirror [lindex $spines 0]]
+set shield_start [expr {[lindex $spines 0] - 0.3}]
+set shield_end [expr {[lindex $spines 1] + 0.3}]
+foreach y $shields {
+    rect metal3 $shield_start [expr {$y - 0.17}] $shield_end [expr {$y + 0.17}]
+}
+foreach xs $spines {
+    set top [tcl::mathfunc::max {*}$shields]
+    set bottom [tcl::mathfunc::min {*}$shields]
+    rect metal4 [expr {$xs - 0.17}] [expr {$bottom - 0.17}] [expr {$xs + 0.17}] [expr {$top + 0.17}]
+    foreach y [concat $shields $lower_y(VSS)] {
+        cut via3 [expr {$xs - 0.16}] [expr {$y - 0.16}] [expr {$xs + 0.16}] [expr {$y + 0.16}]
     }
 }
 
