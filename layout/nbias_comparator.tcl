@@ -1,12 +1,5 @@
 # Nbias comparator layout
 
-# One row of kit-generated devices, each in its own guard ring. Source, drain
-# and body drop on metal2 to a channel of metal3 tracks below the row, gates
-# rise to a channel above it, and metal4 joins a net's two tracks. The input
-# pair is split into halves in the order dummy A B B A dummy, and every
-# device of one half of the StrongARM has its mirror image about the row's
-# centre line.
-
 drc off
 snap internal
 load nbias_comparator_devices -silent
@@ -31,7 +24,10 @@ proc cut {layer x1 y1 x2 y2} {
 }
 
 # Devices in row order: name, kit device, W, L, left diffusion, gate, right diffusion, body
-# Names ending in a digit are halves of one schematic device and merge in LVS.
+# Each device sits in its own guard ring. The input pair is split into halves
+# in the order dummy A B B A dummy, and every other device of one half of the
+# StrongARM has its mirror image about the centre line between Minn1 and
+# Minn2. Halves of one schematic device end in a digit and merge in LVS.
 set devices {
     Mclock      pfet_01v8     1    0.15  tail       reset    VDD        VDD
     Mstop       pfet_01v8     1    0.15  cs         decided  tail       VDD
@@ -70,6 +66,8 @@ set devices {
 }
 
 # Tracks of each channel, nearest the row first
+# Source, drain and body drop on metal2 to metal3 tracks below the row, gates
+# rise to tracks above it, and metal4 joins a net's two tracks.
 # The two nets of a pair run side by side between VSS shields, and the tracks
 # of the core's pairs span their own mirror images, so both nets see the same
 # neighbours and cross the same stubs, and the coupling adds no offset.
@@ -94,22 +92,19 @@ foreach net $lower_nets {
     set lower_y($net) [expr {$lower_first - $pitch * [lsearch $lower_nets $net]}]
 }
 set shields {}
-foreach net [concat $upper_nets $lower_nets] {
-    if {[string match shield* $net]} {
-        if {[info exists upper_y($net)] && [lsearch $upper_nets $net] >= 0} {
-            lappend shields $upper_y($net)
-        } else {
-            lappend shields $lower_y($net)
-        }
-    }
+foreach net [lsearch -all -inline -glob $upper_nets shield*] {
+    lappend shields $upper_y($net)
+}
+foreach net [lsearch -all -inline -glob $lower_nets shield*] {
+    lappend shields $lower_y($net)
 }
 set upper_nets [lsearch -all -inline -not -glob $upper_nets shield*]
 set lower_nets [lsearch -all -inline -not -glob $lower_nets shield*]
 
 # Place the devices
+# The guard rings of neighbours of one kind and one body abut, so their wells
+# and taps merge. Others are spaced for the well rules.
 puts "nbias_comparator: placing [expr {[llength $devices] / 8}] devices"
-# Abut the guard rings of neighbours of one kind and one body, whose wells
-# and taps then merge, and space the others for the well rules.
 set x 0.0
 set previous 0.0
 set previous_kind ""
