@@ -4,10 +4,12 @@ Clock generator timing and supply current
 Vdd_clock vdd_clock 0 {vdd}
 Vdd_bench vdd_bench 0 {vdd}
 Vdd_pump vdd_pump 0 {vdd}
+* The clock buffer has its own source, since the CLK pin drives the gated clock node
+Vdd_source vdd_source 0 {vdd}
 
 * Clock at 10 MHz through a kit buffer, rising at 50 ns + k * 100 ns
 Vclk clk_in 0 pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
-Xclk clk_in 0 0 vdd_bench vdd_bench CLK sky130_fd_sc_hd__buf_2
+Xclk clk_in 0 0 vdd_source vdd_source CLK sky130_fd_sc_hd__buf_2
 
 * Enables through kit buffers
 * bias_en rises while CLK is low, falls with pump_en at 3.26 us while CLK is high
@@ -29,7 +31,7 @@ Cload vneg 0 100p
 
 .control
 set num_threads=1
-save v(CLK) v(ph1) v(ph2) v(cmp_clk) i(Vdd_clock) v(xclkgen.clock) v(xclkgen.clock_n) v(xclkgen.pump_clock)
+save v(CLK) v(ph1) v(ph2) v(cmp_clk) i(Vdd_clock) i(Vdd_source) v(xclkgen.clock) v(xclkgen.clock_n) v(xclkgen.pump_clock)
 tran 0.02n 6u
 
 echo "clock generator: edges after CLK in an enabled cycle (CLK rises at 850 ns)"
@@ -66,6 +68,13 @@ let enabled_ua = -q_enabled / 0.5u * 1e6
 let ungated_ua = -q_ungated / 1.5u * 1e6
 let powerdown_na = -q_powerdown / 2u * 1e9
 print enabled_ua ungated_ua powerdown_na
+
+echo "clock generator: clock buffer current, enabled and in power-down"
+meas tran q_source_enabled integ i(Vdd_source) from=0.45u to=0.95u
+meas tran q_source_powerdown integ i(Vdd_source) from=4u to=6u
+let source_enabled_ua = -q_source_enabled / 0.5u * 1e6
+let source_powerdown_ua = -q_source_powerdown / 2u * 1e6
+print source_enabled_ua source_powerdown_ua
 
 echo "clock generator: internal swing in power-down"
 meas tran clock_swing pp v(xclkgen.clock) from=4u to=6u
