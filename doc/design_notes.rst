@@ -87,7 +87,7 @@ Comparator offset depended on the last decision
    Fix: two identical inverters on the outputs, with the stop detector and
    the SR latch behind them.
 
-Comparator offset sigma twice its budget (open)
+Comparator offset sigma twice its budget
    Cause: in the StrongARM the inputs sit at 0 V, so the input pair runs
    with nearly VDD of gate drive and enters triode while the outputs rise.
    The latch PMOS mismatch then reaches the decision almost unattenuated.
@@ -95,12 +95,100 @@ Comparator offset sigma twice its budget (open)
    4/0.15 um took the sigma from 12 to 14 mV down to 7.0 mV at tt over ten
    seeds (``nbias_comparator_offset``), against the 4 mV that the threshold
    budget takes. A weaker, current-limited tail did no better.
-   A double-tail variant, with a current-limited preamp ahead of the latch,
-   reached 3.50 mV over the same seeds and 10.56 ns at the slow corner.
-   It was not adopted, because the specification names a PMOS-input
-   StrongARM, and a change of topology needs the design review first. The
-   offset stays open in ``signoff/pending``. With 7.0 mV the mean output
-   still met -1.000 V +/- 60 mV in every sample of ``regulate``.
+   Fix: three recorded attempts at tt over the same ten seeds, within the
+   StrongARM.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 45 12 18 15
+
+      * - Change
+        - Sigma
+        - Resolve, slow / tt
+        - Current at tt
+      * - lvt latch PMOS 4/0.35 um, input pair 4/2 um, latch NMOS 2/0.5 um
+        - 5.11 mV
+        - 5.76 / 2.96 ns
+        - 1.52 uA
+      * - as above, with an hvt input pair and reset devices on xa and xb
+          of 1/0.5 um
+        - 2.99 mV
+        - 6.46 / 3.22 ns
+        - 1.70 uA
+      * - as above, with the standard latch PMOS of 4/0.15 um back
+        - 3.98 mV
+        - 9.09 / 4.43 ns
+        - 1.68 uA
+
+   The second met the budget best but drew 8.7 uA at the fast corner,
+   because the lvt latch PMOS leak the common source down once the tail
+   stops, and 148 nA in power-down. The third is kept. The minimum reset
+   device on xa was the largest single source (3.8 mV of 5.1 in the first
+   attempt), and the hvt input pair stays saturated while the latch
+   conducts, so less latch mismatch reaches the decision.
+
+Comparator SR latch overstressed its stack node
+   Cause: the two NAND2 gates of the SR latch left their stack nodes (gomid,
+   gobmid) floating while the other input moved. At the fast corner the
+   NMOS beside gomid held 2.17 V from drain to source and gomid was
+   forward-biased by 307 mV (``stress``).
+   Fix: a ratioed latch with no stack: hvt set and clear PMOS of 1/0.15 um,
+   an hvt keeper PMOS of 0.42/0.15 um and a keeper NMOS of 0.42/2 um, then an
+   output inverter. A standard set PMOS leaked 239 nA in power-down at fast,
+   and a 0.5 um keeper stopped the latch from setting at slow. A weak keeper
+   PMOS of L = 2 um let the set edge kick the high node above VDD, which the
+   short hvt keeper holds.
+
+Comparator resolve bench gave negative delays
+   Cause: the ratioed latch starts in no defined state, so the first
+   decision was measured from an output that was already moving.
+   Fix: the bench sets the latch state with an initial condition.
+
+Comparator layout stuck at one decision
+   Cause: the first layout gave the two halves unequal track neighbours and
+   spans. The comparator moves about 9 mV per fF of imbalance between xa and
+   xb and 4 mV per fF between oa and ob, so go stuck at either sign of a
+   1 mV input.
+   Fix: VSS shields around the pairs, mirrored track spans and 0.4 um more
+   track on xa. The extracted offset is 0.03 mV at each corner.
+
+Pump's top plate forward-biased early in wake-up
+   Cause: each output switch has its gate on the other plate, which sits at
+   ground early in wake-up, so it conducts only once its drain falls a
+   threshold below its p-well. The same gate drive turns on the other
+   plate's ground switch, and a strong one (8 um) pinned that gate at
+   ground. The top plate sat 565 mV below VNEG at the fast corner
+   (``stress``), and that n+ plate is the emitter of a vertical NPN into
+   the deep n-well.
+   Fix: lvt output switches of 3 um and ground switches of 4 um, which give
+   268 mV at fast held for 1 ns. Wider standard switches (6 or 8 um) gave
+   422 to 464 mV and conducted backwards in the dead time, hvt ground
+   switches gave 323 mV but 1.5 us more wake-up at slow, and a slower
+   falling plate gave 559 mV.
+
+Pump current limit overstressed its gate
+   Cause: the drain of the driver's current-limit NMOS dips 53 mV below
+   ground at each falling phase edge while its gate sits at VDD, -2.5 mV of
+   margin at fast (``stress``).
+   Fix: a thick-oxide current limit of 0.42/2 um, which passes the same
+   current at fast as the thin one of L = 4 um.
+
+Pump layout failed DRC and LVS
+   Cause: the first script placed the MIM capacitors too near the top-plate
+   via stacks, left wide metal1 too near the long gate pad, and left the
+   current limits' gates open.
+   Fix: the script was corrected, and the pump configuration ends in
+   SIGNOFF PASS.
+
+Power-down current 521 nA at the fast corner
+   Cause: ``powerdown`` now breaks the supply current down by block, from
+   each MOS device's saved terminal currents. At fast the pump took 452 nA,
+   the comparator 62 nA and the clock generator 8 nA. In power-down one
+   bottom plate is parked low, and its standard-threshold 4 um driver PMOS
+   leaks 0.51 uA at ff, 105 C, against 0.1 nA for an hvt one.
+   Fix: hvt PMOS in both stages of both pump drivers. The whole generator
+   then draws 69.9 nA at fast (with the extracted pump), and wake-up at the
+   slow corner moved by less than 1%.
 
 Comparator drew 5.9 uA at the fast corner
    Cause: after the tail stops, the winning output sags to about 1.5 V, and
