@@ -56,11 +56,12 @@ Delay chain driven beyond both rails
    lightly loaded first node 0.69 V below ground at tt and 0.73 V at fast,
    so its PMOS saw 2.71 V and its NMOS drain junction was forward-biased
    (``stress`` at fast).
-   Fix: only short-channel devices see fast edges. The delay comes from two
-   stages of res_xhigh_po (about 90 kohm) and MIM (about 50 fF), whose
-   product stays roughly constant because the corners pair high resistance
-   with low capacitance. Three inversions between the two RC nodes make
-   the lag equal on both CLK edges (10.3 and 10.2 ns at tt). The kit delay
+   Fix: only short-channel devices see fast edges. The delay comes from RC
+   stages of res_xhigh_po and MIM (now four, see below), whose product stays
+   roughly constant because the corners pair high resistance with low
+   capacitance. An odd number of inversions between the RC nodes makes
+   the lag equal on both CLK edges (10.3 and 10.2 ns at tt with two
+   stages). The kit delay
    cells of the dead time, which had the same fault inside, became one RC
    stage too.
 
@@ -78,6 +79,50 @@ Shorted nets in the first pump schematic
    xschem joins, so it exited with code 10.
    Fix: the labels were moved apart, and each new schematic is netlisted and
    its subcircuit read back before use.
+
+Kit cells in the clock generator overstressed their stack nodes
+   Cause: the kit's standard-cell netlists carry no junction areas, so a
+   stack node inside a nand2, nor2 or dlxbn latch had neither diffusion
+   capacitance nor a junction to hold it. A gate edge kicked it beyond a
+   rail, and the device beside it held up to 2.22 V from drain to source at
+   fast (``stress``: -240 mV of margin at fast, -198 mV at tt, -343 mV at
+   ff, 1.98 V, -40 C with slow passives). Listing the cells with
+   ``parasitics = "c"`` does not reach cells inside a leaf block.
+   Fix: own gates drawn from kit devices, whose areas xschem computes. The
+   CLK gate, both latches, pump_go and pump_clock are transmission gates
+   with pull-downs or inverter feedback, so no node floats. The phase gates
+   keep or2 and nand2 sizes with lead at the rail side of each stack, since
+   lead moves first on both edges (the kit nand2 had lag there). The clock
+   generator's worst margin is now +177 mV at tt and +301 mV at slow.
+
+Delay receivers held their outputs past VDD
+   Cause: the L = 1 um receivers of the RC delay stages conduct in their
+   linear region for the whole slow ramp, and held relay 31 mV above VDD for
+   over 1 ns at fast (``stress``). L = 0.5 um still gave 9 mV.
+   Fix: four shorter RC stages (res_xhigh_po of L = 36 um, about 100 kohm,
+   and 25 fF of MIM each) with L = 0.15 um receivers and hvt PMOS. The lag
+   is 10.4 ns at tt and 14.5 ns at slow (13.2 before), which still leaves
+   the comparator's sample ahead of the handover.
+
+CLK kicked the disabled enable node past VDD
+   Cause: in power-down CLK couples through the overlap of the CLK gate's
+   transmission gate into enable_n, which stayed 0.3 mV above VDD for over
+   1 ns at fast (``stress``).
+   Fix: a smaller transmission gate and short, strong inverters on enable
+   and enable_n.
+
+False operating point in the dead-time resistor
+   Cause: a res_xhigh_po dead-time resistor gave dead1 a DC level of
+   -1.2e15 V, and the ``stress`` run at ff, 1.98 V, -40 C with slow passives
+   stopped on a time step too small. An eight-stage delay of res_xhigh_po
+   failed the same way at fast_cold_high.
+   Fix: res_high_po of L = 56 um (about 26 kohm) for the dead time, and four
+   delay stages.
+
+Delay receivers leaked in power-down
+   Cause: standard-threshold receiver PMOS drew 18 nA of the clock
+   generator's power-down current at fast (``nbias_clkgen_timing``).
+   Fix: hvt PMOS, 2.5 nA.
 
 Comparator offset depended on the last decision
    Cause: kit nor2 and xor2 gates read the StrongARM outputs directly and
