@@ -88,12 +88,12 @@ C {devices/lab_pin.sym} 880 -600 0 0 {name=l50 lab=cmp_clk}
 C {devices/lab_pin.sym} 920 -570 0 1 {name=l51 lab=reset}
 C {devices/lab_pin.sym} 920 -600 0 1 {name=l52 lab=VDD}
 T {reset inverter: drives five small gates} 960 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -480 0 0 {name=Mresetn L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -480 0 0 {name=Mresetn L=1 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -510 0 1 {name=l53 lab=reset}
 C {devices/lab_pin.sym} 880 -480 0 0 {name=l54 lab=cmp_clk}
 C {devices/lab_pin.sym} 920 -450 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 920 -480 0 1 {name=l56 lab=VSS}
-T {reset inverter: minimum} 960 -520 0 0 0.2 0.2 {}
+T {L 1, slow falling reset: the tail charges cs while Mresetxa and Mresetxb still hold xa and xb, so the input pair does not draw its channel charge from them (-0.5 V with L 0.15)} 960 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -300 0 0 {name=Mbufpa L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l58 lab=oa}
@@ -130,18 +130,18 @@ C {devices/lab_pin.sym} 1280 0 0 0 {name=l78 lab=obb}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l79 lab=decided}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l80 lab=VDD}
 T {minimum: drives one tail gate} 1360 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 120 0 0 {name=Mdecidedna L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 120 0 0 {name=Mdecidedna L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 90 0 1 {name=l81 lab=decided}
 C {devices/lab_pin.sym} 880 120 0 0 {name=l82 lab=oab}
 C {devices/lab_pin.sym} 920 150 0 1 {name=l83 lab=decidedmid}
 C {devices/lab_pin.sym} 920 120 0 1 {name=l84 lab=VSS}
-T {minimum} 960 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=Mdecidednb L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 0.84: holds decidedmid, which a stack of minimum devices left above VDD after decided overshot} 960 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=Mdecidednb L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 210 0 1 {name=l85 lab=decidedmid}
 C {devices/lab_pin.sym} 880 240 0 0 {name=l86 lab=obb}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 920 240 0 1 {name=l88 lab=VSS}
-T {minimum} 960 200 0 0 0.2 0.2 {}
+T {W 0.84, as Mdecidedna} 960 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 -300 0 0 {name=Msetgo L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -330 0 1 {name=l204 lab=VDD}
 C {devices/lab_pin.sym} 1680 -300 0 0 {name=l205 lab=obb}
