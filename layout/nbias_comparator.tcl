@@ -23,57 +23,61 @@ proc cut {layer x1 y1 x2 y2} {
     lappend contacts [list $layer $x1 $y1 $x2 $y2]
 }
 
-# Devices in row order: name, kit device, W, L, left diffusion, gate, right diffusion, body
-# Each device sits in its own guard ring. The input pair is split into halves
-# in the order dummy A B B A dummy, and every other device of one half of the
-# StrongARM has its mirror image about the centre line between Minn1 and
-# Minn2. Halves of one schematic device end in a digit and merge in LVS.
-set devices {
-    Mclock      pfet_01v8     1    0.15  tail       reset    VDD        VDD
-    Mstop       pfet_01v8     1    0.15  cs         decided  tail       VDD
-    Mresetp     pfet_01v8     0.84 0.15  reset      cmp_clk  VDD        VDD
-    Mresetn     nfet_01v8     0.42 0.15  reset      cmp_clk  VSS        VSS
-    Mdecidedpa  pfet_01v8     0.42 0.15  decided    oab      VDD        VDD
-    Mdecidedna  nfet_01v8     0.42 0.15  decided    oab      decidedmid VSS
-    Mbufpa      pfet_01v8_hvt 0.84 0.15  oab        oa       VDD        VDD
-    Mbufna      nfet_01v8     0.42 0.15  oab        oa       VSS        VSS
-    Mresetoa    nfet_01v8     0.42 0.15  oa         reset    VSS        VSS
-    Mresetxa    nfet_01v8     1    0.5   xa         reset    VSS        VSS
-    Mlatchna    nfet_01v8     2    0.5   oa         ob       VSS        VSS
-    Mlatchpa    pfet_01v8     4    0.15  oa         ob       xa         cs
-    Mdummya     pfet_01v8_hvt 2    2     cs         cs       cs         cs
-    Minp1       pfet_01v8_hvt 2    2     xa         inp      cs         cs
-    Minn1       pfet_01v8_hvt 2    2     xb         inn      cs         cs
-    Minn2       pfet_01v8_hvt 2    2     cs         inn      xb         cs
-    Minp2       pfet_01v8_hvt 2    2     cs         inp      xa         cs
-    Mdummyb     pfet_01v8_hvt 2    2     cs         cs       cs         cs
-    Mlatchpb    pfet_01v8     4    0.15  xb         oa       ob         cs
-    Mlatchnb    nfet_01v8     2    0.5   VSS        oa       ob         VSS
-    Mresetxb    nfet_01v8     1    0.5   VSS        reset    xb         VSS
-    Mresetob    nfet_01v8     0.42 0.15  VSS        reset    ob         VSS
-    Mbufnb      nfet_01v8     0.42 0.15  VSS        ob       obb        VSS
-    Mbufpb      pfet_01v8_hvt 0.84 0.15  VDD        ob       obb        VDD
-    Mdecidednb  nfet_01v8     0.42 0.15  VSS        obb      decidedmid VSS
-    Mdecidedpb  pfet_01v8     0.42 0.15  VDD        obb      decided    VDD
-    Msetgo      pfet_01v8_hvt 1    0.15  state      obb      VDD        VDD
-    Mcleargo    pfet_01v8_hvt 1    0.15  stateb     oab      VDD        VDD
-    Mkeeppa     pfet_01v8_hvt 0.42 0.15  state      stateb   VDD        VDD
-    Mkeepna     nfet_01v8     0.42 2     state      stateb   VSS        VSS
-    Mkeeppb     pfet_01v8_hvt 0.42 0.15  stateb     state    VDD        VDD
-    Mkeepnb     nfet_01v8     0.42 2     stateb     state    VSS        VSS
-    Mgop        pfet_01v8     0.84 0.15  go         stateb   VDD        VDD
-    Mgon        nfet_01v8     0.42 0.15  go         stateb   VSS        VSS
+# Devices of each row, top row first: name, kit device, W, L, left diffusion, gate, right diffusion, body
+# The StrongARM is mirrored about the centre line x = 0: the input pair is
+# split into halves in the order dummy A B B A dummy, and every device of one
+# half has its mirror image in the other half of its row. The SR latch and
+# the reset inverter sit at the right end of their rows. Halves of one
+# schematic device end in a digit and merge in LVS.
+set rows {
+    {
+        Mdecidedpa  pfet_01v8     0.42 0.15  decided    oab      VDD        VDD
+        Mbufpa      pfet_01v8_hvt 0.84 0.15  oab        oa       VDD        VDD
+        Mclock      pfet_01v8     1    0.15  tail       reset    VDD        VDD
+        Mstop       pfet_01v8     1    0.15  cs         decided  tail       VDD
+        Mbufpb      pfet_01v8_hvt 0.84 0.15  VDD        ob       obb        VDD
+        Mdecidedpb  pfet_01v8     0.42 0.15  VDD        obb      decided    VDD
+        Msetgo      pfet_01v8_hvt 1    0.15  state      obb      VDD        VDD
+        Mkeeppa     pfet_01v8_hvt 0.42 0.15  VDD        stateb   state      VDD
+        Mkeeppb     pfet_01v8_hvt 0.42 0.15  stateb     state    VDD        VDD
+        Mcleargo    pfet_01v8_hvt 1    0.15  VDD        oab      stateb     VDD
+        Mgop        pfet_01v8     0.84 0.15  go         stateb   VDD        VDD
+    }
+    {
+        Mdummya     pfet_01v8_hvt 2    2     cs         cs       cs         cs
+        Minp1       pfet_01v8_hvt 2    2     xa         inp      cs         cs
+        Minn1       pfet_01v8_hvt 2    2     xb         inn      cs         cs
+        Mlatchpa    pfet_01v8     4    0.15  oa         ob       xa         cs
+        Mlatchpb    pfet_01v8     4    0.15  xb         oa       ob         cs
+        Minn2       pfet_01v8_hvt 2    2     cs         inn      xb         cs
+        Minp2       pfet_01v8_hvt 2    2     cs         inp      xa         cs
+        Mdummyb     pfet_01v8_hvt 2    2     cs         cs       cs         cs
+    }
+    {
+        Mdecidedna  nfet_01v8     0.84 0.15  decided    oab      decidedmid VSS
+        Mbufna      nfet_01v8     0.42 0.15  oab        oa       VSS        VSS
+        Mresetoa    nfet_01v8     0.42 0.15  oa         reset    VSS        VSS
+        Mresetxa    nfet_01v8     1    0.5   xa         reset    VSS        VSS
+        Mlatchna    nfet_01v8     2    0.5   oa         ob       VSS        VSS
+        Mlatchnb    nfet_01v8     2    0.5   VSS        oa       ob         VSS
+        Mresetxb    nfet_01v8     1    0.5   VSS        reset    xb         VSS
+        Mresetob    nfet_01v8     0.42 0.15  VSS        reset    ob         VSS
+        Mbufnb      nfet_01v8     0.42 0.15  VSS        ob       obb        VSS
+        Mdecidednb  nfet_01v8     0.84 0.15  decidedmid obb      VSS        VSS
+        Mresetn     nfet_01v8     0.42 1     VSS        cmp_clk  reset      VSS
+        Mresetp     pfet_01v8     0.84 0.15  reset      cmp_clk  VDD        VDD
+        Mkeepna     nfet_01v8     0.42 2     state      stateb   VSS        VSS
+        Mkeepnb     nfet_01v8     0.42 2     VSS        state    stateb     VSS
+        Mgon        nfet_01v8     0.42 0.15  VSS        stateb   go         VSS
+    }
 }
 
-# Tracks of each channel, nearest the row first
-# Source, drain and body drop on metal2 to metal3 tracks below the row, gates
-# rise to tracks above it, and metal4 joins a net's two tracks.
-# The two nets of a pair run side by side between VSS shields, and the tracks
-# of the core's pairs span their own mirror images, so both nets see the same
-# neighbours and cross the same stubs, and the coupling adds no offset.
-# A track between the row and those pairs spans the whole core if it reaches it.
-set upper_nets {decided reset cmp_clk cs shield1 inp inn shield2 ob oa shield3 oab obb state stateb}
-set lower_nets {VSS VDD cs shield5 xa xb shield6 oa ob shield7 oab obb state stateb tail reset decided decidedmid go}
+# Pair the devices about the centre line of each row
+set centre_pairs {{Mclock Mstop} {Mlatchpa Mlatchpb} {Mlatchna Mlatchnb}}
+
+# Name the nets that mirror each other, and the ports
+set pairs {{inp inn} {xa xb} {oa ob} {oab obb}}
+set ports {VDD VSS cmp_clk inp inn go}
 
 # Geometry of the kit generator's nf=1 devices, from the device centre
 # The contact stripes of source and drain sit at L/2 + 0.145 either side, the
@@ -81,64 +85,126 @@ set lower_nets {VSS VDD cs shield5 xa xb shield6 oa ob shield7 oab obb state sta
 # the guard ring's outer edge L/2 + 0.8 and W/2 + 0.87 or W/2 + 0.915 out.
 set gap 1.4
 set pitch 0.7
-set row_top 3.6
-set upper_first [expr {$row_top + 0.8}]
-set lower_first [expr {-$row_top - 0.8}]
+set margin 0.8
 
-foreach net $upper_nets {
-    set upper_y($net) [expr {$upper_first + $pitch * [lsearch $upper_nets $net]}]
+# Turn the outer rows over
+# A turned row takes its gates to the channel below it and its source, drain
+# and body to the channel above it, so the channels of two neighbouring rows
+# that carry oa, ob, xa and xb face each other and their spines stay short.
+set turned {1 0 1}
+
+# List the nets of each channel
+# Pair nets take the tracks nearest the row, each pair between VSS shields,
+# so both nets of a pair see the same neighbours and cross the same stubs.
+set row_count [llength $rows]
+for {set row 0} {$row < $row_count} {incr row} {
+    set upper {}
+    set lower {}
+    set ring 0.0
+    foreach {name device width length left gate right body} [lindex $rows $row] {
+        if {[lindex $turned $row]} {
+            set gate_channel lower
+            set diffusion_channel upper
+        } else {
+            set gate_channel upper
+            set diffusion_channel lower
+        }
+        foreach net [list $gate] {
+            if {$net ni [set $gate_channel]} { lappend $gate_channel $net }
+        }
+        foreach net [list $left $right $body] {
+            if {$net ni [set $diffusion_channel]} { lappend $diffusion_channel $net }
+        }
+        set extra [expr {[string match p* $device] ? 0.915 : 0.87}]
+        set ring [expr {max($ring, $width / 2.0 + $extra)}]
+    }
+    set ring_half($row) $ring
+    foreach channel {upper lower} {
+        set nets [set $channel]
+        set order {}
+        set paired {}
+        foreach pair $pairs {
+            if {[lindex $pair 0] in $nets || [lindex $pair 1] in $nets} {
+                lappend paired {*}$pair
+            }
+        }
+        if {[llength $paired] > 0} {
+            lappend order shield
+            foreach {first second} $paired {
+                lappend order $first $second shield
+            }
+        }
+        foreach net $nets {
+            if {$net ni $paired} { lappend order $net }
+        }
+        set channel_nets($row,$channel) $order
+    }
 }
-foreach net $lower_nets {
-    set lower_y($net) [expr {$lower_first - $pitch * [lsearch $lower_nets $net]}]
+
+# Stack the rows and their channels from the top down
+set cursor 0.0
+for {set row 0} {$row < $row_count} {incr row} {
+    set upper_count [llength $channel_nets($row,upper)]
+    set row_y($row) [expr {$cursor - $pitch * ($upper_count - 1) - $margin - $ring_half($row)}]
+    set index 0
+    foreach net $channel_nets($row,upper) {
+        lappend track_y($row,upper) [expr {$row_y($row) + $ring_half($row) + $margin + $pitch * $index}]
+        incr index
+    }
+    set index 0
+    foreach net $channel_nets($row,lower) {
+        lappend track_y($row,lower) [expr {$row_y($row) - $ring_half($row) - $margin - $pitch * $index}]
+        incr index
+    }
+    set cursor [expr {[lindex $track_y($row,lower) end] - $pitch}]
 }
-set shields {}
-foreach net [lsearch -all -inline -glob $upper_nets shield*] {
-    lappend shields $upper_y($net)
-}
-foreach net [lsearch -all -inline -glob $lower_nets shield*] {
-    lappend shields $lower_y($net)
-}
-set upper_nets [lsearch -all -inline -not -glob $upper_nets shield*]
-set lower_nets [lsearch -all -inline -not -glob $lower_nets shield*]
 
 # Place the devices
 # The guard rings of neighbours of one kind and one body abut, so their wells
 # and taps merge. Others are spaced for the well rules.
-puts "nbias_comparator: placing [expr {[llength $devices] / 8}] devices"
-set x 0.0
-set previous 0.0
-set previous_kind ""
-set names {}
-foreach {name device width length left gate right body} $devices {
-    set half [expr {$length / 2.0 + 1.0}]
-    set kind "[string index $device 0]$body"
-    set space [expr {$kind eq $previous_kind ? -0.4 : $gap}]
-    set x [expr {$x + $previous + $space + $half}]
-    set previous $half
-    set previous_kind $kind
-    set centre($name) $x
-    lappend names $name
-
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$device $name w $width l $length nf 1 \
-        guard 1 full_metal 1
-    select cell $name
-    set bounds [box values]
-    set middle_x [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2}]
-    set middle_y [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2}]
-    move e [expr {[internal $x] - $middle_x}]
-    move n [expr {0 - $middle_y}]
-    select clear
+set total 0
+for {set row 0} {$row < $row_count} {incr row} {
+    set x 0.0
+    set previous 0.0
+    set previous_kind ""
+    foreach {name device width length left gate right body} [lindex $rows $row] {
+        set half [expr {$length / 2.0 + 1.0}]
+        set kind "[string index $device 0]$body"
+        set space [expr {$kind eq $previous_kind ? -0.4 : $gap}]
+        set x [expr {$x + $previous + $space + $half}]
+        set previous $half
+        set previous_kind $kind
+        set centre($name) $x
+        set device_row($name) $row
+        incr total
+    }
+    set row_names($row) [lsearch -all -inline -regexp [lindex $rows $row] {^M}]
 }
-set row_end [expr {$x + $previous + $gap}]
-set axis [expr {($centre(Minn1) + $centre(Minn2)) / 2}]
-set core_start [expr {$centre(Mdecidedpa) - 1.2}]
-set core_end [expr {$centre(Mdecidedpb) + 1.2}]
 
-# Mirror an x position about the centre line
-proc mirror {x} {
-    global axis
-    return [expr {2 * $axis - $x}]
+# Centre each row on its mirrored pair
+foreach pair $centre_pairs {
+    lassign $pair first second
+    set row $device_row($first)
+    set shift [expr {($centre($first) + $centre($second)) / 2}]
+    foreach name $row_names($row) {
+        set centre($name) [expr {$centre($name) - $shift}]
+    }
+}
+
+puts "nbias_comparator: placing $total devices in $row_count rows"
+for {set row 0} {$row < $row_count} {incr row} {
+    foreach {name device width length left gate right body} [lindex $rows $row] {
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$device $name w $width l $length nf 1 \
+            guard 1 full_metal 1
+        select cell $name
+        set bounds [box values]
+        set middle_x [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2}]
+        set middle_y [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2}]
+        move e [expr {[internal $centre($name)] - $middle_x}]
+        move n [expr {[internal $row_y($row)] - $middle_y}]
+        select clear
+    }
 }
 
 # Flatten the devices into the block
@@ -147,150 +213,269 @@ flatten nbias_comparator
 load nbias_comparator
 
 # Record where each net meets each channel
-foreach net [concat $upper_nets $lower_nets] {
-    set upper_taps($net) {}
-    set lower_taps($net) {}
+for {set row 0} {$row < $row_count} {incr row} {
+    foreach channel {upper lower} {
+        foreach net $channel_nets($row,$channel) {
+            set taps($row,$channel,$net) {}
+        }
+    }
 }
 
-# Drop a metal2 stub from a point to its lower track
-proc drop {net xc ytop} {
-    global lower_y lower_taps
-    set ytrack $lower_y($net)
-    rect metal2 [expr {$xc - 0.13}] [expr {$ytrack - 0.2}] [expr {$xc + 0.13}] $ytop
-    rect metal2 [expr {$xc - 0.15}] [expr {$ytrack - 0.2}] [expr {$xc + 0.15}] [expr {$ytrack + 0.2}]
-    cut via2 [expr {$xc - 0.14}] [expr {$ytrack - 0.14}] [expr {$xc + 0.14}] [expr {$ytrack + 0.14}]
-    lappend lower_taps($net) $xc
+# Find a net's track in a channel
+proc track {row channel net} {
+    global channel_nets track_y
+    return [lindex $track_y($row,$channel) [lsearch $channel_nets($row,$channel) $net]]
 }
 
-# Raise a metal2 stub from a point to its upper track
-proc raise {net xc ybottom} {
-    global upper_y upper_taps
-    set ytrack $upper_y($net)
-    rect metal2 [expr {$xc - 0.13}] $ybottom [expr {$xc + 0.13}] [expr {$ytrack + 0.2}]
+# Run a metal2 stub from a terminal to its track
+proc stub {row channel net xc yend} {
+    global taps
+    set ytrack [track $row $channel $net]
+    set low [expr {min($ytrack - 0.2, $yend)}]
+    set high [expr {max($ytrack + 0.2, $yend)}]
+    rect metal2 [expr {$xc - 0.13}] $low [expr {$xc + 0.13}] $high
     rect metal2 [expr {$xc - 0.15}] [expr {$ytrack - 0.2}] [expr {$xc + 0.15}] [expr {$ytrack + 0.2}]
     cut via2 [expr {$xc - 0.14}] [expr {$ytrack - 0.14}] [expr {$xc + 0.14}] [expr {$ytrack + 0.14}]
-    lappend upper_taps($net) $xc
+    lappend taps($row,$channel,$net) $xc
 }
 
 # Connect every terminal to its channel
 puts "nbias_comparator: wiring terminals"
-foreach {name device width length left gate right body} $devices {
-    set xc $centre($name)
-    set stripe [expr {$length / 2.0 + 0.145}]
-    if {[string match p* $device]} {
-        set gate_gap 0.205
-        set ring_y [expr {$width / 2.0 + 0.915}]
-    } else {
-        set gate_gap 0.16
-        set ring_y [expr {$width / 2.0 + 0.87}]
-    }
-
-    # Source and drain stripes
-    foreach {side net} [list -1 $left 1 $right] {
-        set xs [expr {$xc + $side * $stripe}]
-        rect metal1 [expr {$xs - 0.13}] -0.16 [expr {$xs + 0.13}] 0.16
-        cut via1 [expr {$xs - 0.13}] -0.13 [expr {$xs + 0.13}] 0.13
-        drop $net $xs 0.16
-    }
-
-    # Gate contact above the channel
-    set pad [expr {$width / 2.0 + $gate_gap}]
-    rect metal1 [expr {$xc - 0.16}] $pad [expr {$xc + 0.16}] [expr {$pad + 0.26}]
-    cut via1 [expr {$xc - 0.13}] $pad [expr {$xc + 0.13}] [expr {$pad + 0.26}]
-    raise $gate $xc [expr {$pad - 0.03}]
-
-    # Fill out the unused gate contact below the channel to the metal1 minimum area
-    rect metal1 [expr {$xc - 0.16}] [expr {-$pad - 0.26}] [expr {$xc + 0.16}] [expr {-$pad}]
-
-    # Body through the outer lower corner of the guard ring
-    set outward [expr {$xc < $axis ? -1 : 1}]
-    set xb [expr {$xc + $outward * ($length / 2.0 + 0.715)}]
-    set yb [expr {-$ring_y + 0.085}]
-    cut mcon [expr {$xb - 0.085}] [expr {$yb - 0.085}] [expr {$xb + 0.085}] [expr {$yb + 0.085}]
-    rect metal1 [expr {$xb - 0.16}] [expr {$yb - 0.16}] [expr {$xb + 0.16}] [expr {$yb + 0.16}]
-    cut via1 [expr {$xb - 0.13}] [expr {$yb - 0.13}] [expr {$xb + 0.13}] [expr {$yb + 0.13}]
-    drop $body $xb [expr {$yb + 0.16}]
-}
-
-# Join the two tracks of a net with metal4 in the gap after a device
-# The joins of a pair's two nets sit in mirror-image gaps.
-set joins {
-    reset Mresetp 0 decided Mstop 0 oab Mdecidedna 0 oa Mbufna 0
-    ob Mresetob 0 obb Mbufpb 0 cs Mlatchpa 0 cs Mdummyb 0
-    state Mcleargo 0 stateb Mkeepnb 0
-}
-puts "nbias_comparator: joining the channels"
-foreach {net after offset} $joins {
-    set index [lsearch $names $after]
-    set next [lindex $names [expr {$index + 1}]]
-    set xj [expr {round((($centre($after) + $centre($next)) / 2 + $offset) / 0.01) * 0.01}]
-    rect metal4 [expr {$xj - 0.17}] [expr {$lower_y($net) - 0.17}] [expr {$xj + 0.17}] [expr {$upper_y($net) + 0.17}]
-    cut via3 [expr {$xj - 0.16}] [expr {$lower_y($net) - 0.16}] [expr {$xj + 0.16}] [expr {$lower_y($net) + 0.16}]
-    cut via3 [expr {$xj - 0.16}] [expr {$upper_y($net) - 0.16}] [expr {$xj + 0.16}] [expr {$upper_y($net) + 0.16}]
-    lappend upper_taps($net) $xj
-    lappend lower_taps($net) $xj
-}
-
-# Lengthen the xa track at both ends to balance its load against xb
-# The outer fingers of the common centroid carry xa and the inner ones xb, so
-# their wiring differs by a fraction of a femtofarad, and the comparator moves
-# by about 9 mV a femtofarad of imbalance on xa and xb (extracted, tt).
-set trim(xa) 0.4
-
-# Draw the metal3 tracks
-puts "nbias_comparator: drawing the tracks"
-set ports {VDD VSS cmp_clk inp inn go}
-foreach {channel nets} [list upper $upper_nets lower $lower_nets] {
-    foreach net $nets {
-        if {$channel eq "upper"} {
-            set taps $upper_taps($net)
-            set y $upper_y($net)
+for {set row 0} {$row < $row_count} {incr row} {
+    set y0 $row_y($row)
+    foreach {name device width length left gate right body} [lindex $rows $row] {
+        set xc $centre($name)
+        set stripe [expr {$length / 2.0 + 0.145}]
+        if {[string match p* $device]} {
+            set gate_gap 0.205
+            set ring_y [expr {$width / 2.0 + 0.915}]
         } else {
-            set taps $lower_taps($net)
-            set y $lower_y($net)
+            set gate_gap 0.16
+            set ring_y [expr {$width / 2.0 + 0.87}]
         }
-        if {[llength $taps] == 0} {
-            error "net $net has no terminal in the $channel channel"
-        }
-        set start [expr {[tcl::mathfunc::min {*}$taps] - 0.3}]
-        set end [expr {[tcl::mathfunc::max {*}$taps] + 0.3}]
 
-        if {$net in {inp inn xa xb oa ob}} {
-            set first $start
-            set start [expr {min($start, [mirror $end])}]
-            set end [expr {max($end, [mirror $first])}]
-        } elseif {$net in {decided reset cmp_clk cs VDD VSS} && $start < $core_end && $end > $core_start} {
-            set start [expr {min($start, $core_start)}]
-            set end [expr {max($end, $core_end)}]
+        # Choose the channels of the row's side
+        if {[lindex $turned $row]} {
+            set up -1
+            set gate_channel lower
+            set diffusion_channel upper
+        } else {
+            set up 1
+            set gate_channel upper
+            set diffusion_channel lower
         }
-        if {$channel eq "lower" && [info exists trim($net)]} {
-            set start [expr {$start - $trim($net)}]
-            set end [expr {$end + $trim($net)}]
+
+        # Source and drain stripes
+        foreach {side net} [list -1 $left 1 $right] {
+            set xs [expr {$xc + $side * $stripe}]
+            rect metal1 [expr {$xs - 0.13}] [expr {$y0 - 0.16}] [expr {$xs + 0.13}] [expr {$y0 + 0.16}]
+            cut via1 [expr {$xs - 0.13}] [expr {$y0 - 0.13}] [expr {$xs + 0.13}] [expr {$y0 + 0.13}]
+            stub $row $diffusion_channel $net $xs [expr {$y0 + $up * 0.16}]
         }
-        rect metal3 $start [expr {$y - 0.17}] $end [expr {$y + 0.17}]
-        if {$net in $ports} {
-            box [internal $start] [internal [expr {$y - 0.17}]] [internal [expr {$start + 0.6}]] [internal [expr {$y + 0.17}]]
-            label $net c metal3
-            port make
+
+        # Gate contact on the gate channel's side
+        set near [expr {$y0 + $up * ($width / 2.0 + $gate_gap)}]
+        set far [expr {$near + $up * 0.26}]
+        rect metal1 [expr {$xc - 0.16}] [expr {min($near, $far)}] [expr {$xc + 0.16}] [expr {max($near, $far)}]
+        cut via1 [expr {$xc - 0.13}] [expr {min($near, $far)}] [expr {$xc + 0.13}] [expr {max($near, $far)}]
+        stub $row $gate_channel $gate $xc [expr {$near - $up * 0.03}]
+
+        # Fill out the unused gate contact to the metal1 minimum area
+        set near [expr {$y0 - $up * ($width / 2.0 + $gate_gap)}]
+        set far [expr {$near - $up * 0.26}]
+        rect metal1 [expr {$xc - 0.16}] [expr {min($near, $far)}] [expr {$xc + 0.16}] [expr {max($near, $far)}]
+
+        # Body through the outer corner of the guard ring on the diffusion side
+        set outward [expr {$xc < 0 ? -1 : 1}]
+        set xb [expr {$xc + $outward * ($length / 2.0 + 0.715)}]
+        set yb [expr {$y0 - $up * ($ring_y - 0.085)}]
+        cut mcon [expr {$xb - 0.085}] [expr {$yb - 0.085}] [expr {$xb + 0.085}] [expr {$yb + 0.085}]
+        rect metal1 [expr {$xb - 0.16}] [expr {$yb - 0.16}] [expr {$xb + 0.16}] [expr {$yb + 0.16}]
+        cut via1 [expr {$xb - 0.13}] [expr {$yb - 0.13}] [expr {$xb + 0.13}] [expr {$yb + 0.13}]
+        stub $row $diffusion_channel $body $xb [expr {$yb + $up * 0.16}]
+    }
+}
+
+# Span each track over its taps
+# Each net of a pair spans its own mirror image, so both nets cross the same
+# stubs. The wiring of xa and xb still differs at the fingers and the latch
+# PMOS, so the xb track of the pair row runs 2.25 um further out at each end,
+# which nulls the systematic offset (about 3.5 mV a micron, extracted, tt).
+set trim(1,lower,xb) 2.25
+set paired_nets [concat {*}$pairs]
+for {set row 0} {$row < $row_count} {incr row} {
+    foreach channel {upper lower} {
+        foreach net $channel_nets($row,$channel) {
+            if {$net eq "shield"} { continue }
+            set points $taps($row,$channel,$net)
+            set start [expr {[tcl::mathfunc::min {*}$points] - 0.3}]
+            set end [expr {[tcl::mathfunc::max {*}$points] + 0.3}]
+            if {$net in $paired_nets} {
+                set start [expr {min($start, -$end)}]
+                set end [expr {-$start}]
+            }
+            if {[info exists trim($row,$channel,$net)]} {
+                set start [expr {$start - $trim($row,$channel,$net)}]
+                set end [expr {$end + $trim($row,$channel,$net)}]
+            }
+            set span($row,$channel,$net) [list $start $end]
         }
     }
 }
 
-# Tie the shields to VSS through metal4 in the two mirrored gaps beside the core
-puts "nbias_comparator: drawing the shields"
-set spines [list [expr {round(($centre(Mresetn) + $centre(Mdecidedpa)) / 0.02) * 0.01}]]
-lappend spines [mirror [lindex $spines 0]]
-set shield_start [expr {[lindex $spines 0] - 0.3}]
-set shield_end [expr {[lindex $spines 1] + 0.3}]
-foreach y $shields {
-    rect metal3 $shield_start [expr {$y - 0.17}] $shield_end [expr {$y + 0.17}]
+# Join the tracks of a net with a metal4 spine
+# Spines of a pair sit at mirror-image places, and the VSS spine runs on the
+# centre line, where it also ties every shield.
+set spines {}
+proc spine_free {x low high} {
+    global spines
+    foreach spine $spines {
+        lassign $spine other other_low other_high
+        if {abs($x - $other) < 0.7 && $low < $other_high + 0.4 && $high > $other_low - 0.4} {
+            return 0
+        }
+    }
+    return 1
 }
-foreach xs $spines {
-    set top [tcl::mathfunc::max {*}$shields]
-    set bottom [tcl::mathfunc::min {*}$shields]
-    rect metal4 [expr {$xs - 0.17}] [expr {$bottom - 0.17}] [expr {$xs + 0.17}] [expr {$top + 0.17}]
-    foreach y [concat $shields $lower_y(VSS)] {
-        cut via3 [expr {$xs - 0.16}] [expr {$y - 0.16}] [expr {$xs + 0.16}] [expr {$y + 0.16}]
+proc net_tracks {net} {
+    global row_count channel_nets
+    set found {}
+    for {set row 0} {$row < $row_count} {incr row} {
+        foreach channel {upper lower} {
+            if {$net in $channel_nets($row,$channel)} {
+                lappend found [list $row $channel $net]
+            }
+            if {$net eq "VSS" && "shield" in $channel_nets($row,$channel)} {
+                lappend found [list $row $channel shield]
+            }
+        }
+    }
+    return $found
+}
+proc track_range {found} {
+    set ys {}
+    foreach entry $found {
+        lassign $entry row channel net
+        if {$net eq "shield"} {
+            global channel_nets track_y
+            foreach name $channel_nets($row,$channel) y $track_y($row,$channel) {
+                if {$name eq "shield"} { lappend ys $y }
+            }
+        } else {
+            lappend ys [track $row $channel $net]
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $ys]
+}
+proc middle {net} {
+    global span
+    set sum 0.0
+    set count 0
+    foreach key [array names span "*,$net"] {
+        lassign $span($key) start end
+        set sum [expr {$sum + ($start + $end) / 2}]
+        incr count
+    }
+    return [expr {$sum / $count}]
+}
+
+puts "nbias_comparator: joining the channels"
+set joined {}
+set shield_spans {}
+lassign [track_range [net_tracks VSS]] low high vss_ys
+if {[llength $vss_ys] > 1} {
+    lappend spines [list 0.0 $low $high]
+    set join_x(VSS) 0.0
+}
+foreach pair $pairs {
+    lassign $pair first second
+    set found [net_tracks $first]
+    if {[llength $found] < 2} { continue }
+    lassign [track_range $found] low high
+    lassign [track_range [net_tracks $second]] low2 high2
+    set low [expr {min($low, $low2)}]
+    set high [expr {max($high, $high2)}]
+    set base [expr {round(abs([middle $first]) / 0.05) * 0.05}]
+    set base [expr {max($base, 0.7)}]
+    for {set step 0} {$step < 200} {incr step} {
+        set x [expr {$base + 0.35 * $step}]
+        if {[spine_free $x $low $high] && [spine_free [expr {-$x}] $low $high]} { break }
+    }
+    if {[middle $first] > 0} { set x [expr {-$x}] }
+    lappend spines [list $x $low $high] [list [expr {-$x}] $low $high]
+    set join_x($first) $x
+    set join_x($second) [expr {-$x}]
+}
+foreach net [concat {*}$channel_nets(0,upper) {*}$channel_nets(0,lower) {*}$channel_nets(1,upper) \
+        {*}$channel_nets(1,lower) {*}$channel_nets(2,upper) {*}$channel_nets(2,lower)] {
+    if {$net eq "shield" || [info exists join_x($net)]} { continue }
+    set found [net_tracks $net]
+    if {[llength $found] < 2} {
+        set join_x($net) ""
+        continue
+    }
+    lassign [track_range $found] low high
+    set base [expr {round([middle $net] / 0.05) * 0.05}]
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {$base + 0.35 * (($step + 1) / 2) * ($step % 2 ? 1 : -1)}]
+        if {[spine_free $x $low $high]} { break }
+    }
+    lappend spines [list $x $low $high]
+    set join_x($net) $x
+}
+
+# Draw the spines and widen the tracks to reach them
+foreach net [array names join_x] {
+    set x $join_x($net)
+    if {$x eq ""} { continue }
+    set found [net_tracks $net]
+    lassign [track_range $found] low high ys
+    rect metal4 [expr {$x - 0.17}] [expr {$low - 0.17}] [expr {$x + 0.17}] [expr {$high + 0.17}]
+    foreach y $ys {
+        cut via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    }
+    foreach entry $found {
+        lassign $entry row channel name
+        if {$name eq "shield"} { continue }
+        lassign $span($row,$channel,$name) start end
+        set start [expr {min($start, $x - 0.3)}]
+        set end [expr {max($end, $x + 0.3)}]
+        if {$name in $paired_nets} {
+            set start [expr {min($start, -$end)}]
+            set end [expr {-$start}]
+        }
+        set span($row,$channel,$name) [list $start $end]
+    }
+}
+
+# Draw the tracks
+puts "nbias_comparator: drawing the tracks"
+set labelled {}
+for {set row 0} {$row < $row_count} {incr row} {
+    foreach channel {upper lower} {
+        set shield_start 0.0
+        set shield_end 0.0
+        foreach net $channel_nets($row,$channel) {
+            if {$net in $paired_nets} {
+                lassign $span($row,$channel,$net) start end
+                set shield_start [expr {min($shield_start, $start)}]
+                set shield_end [expr {max($shield_end, $end)}]
+            }
+        }
+        foreach net $channel_nets($row,$channel) y $track_y($row,$channel) {
+            if {$net eq "shield"} {
+                rect metal3 $shield_start [expr {$y - 0.17}] $shield_end [expr {$y + 0.17}]
+                continue
+            }
+            lassign $span($row,$channel,$net) start end
+            rect metal3 $start [expr {$y - 0.17}] $end [expr {$y + 0.17}]
+            if {$net in $ports && $net ni $labelled} {
+                box [internal $start] [internal [expr {$y - 0.17}]] [internal [expr {$start + 0.6}]] [internal [expr {$y + 0.17}]]
+                label $net c metal3
+                port make
+                lappend labelled $net
+            }
+        }
     }
 }
 
