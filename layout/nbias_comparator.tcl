@@ -325,7 +325,8 @@ for {set row 0} {$row < $row_count} {incr row} {
 
 # Join the tracks of a net with a metal4 spine
 # Spines of a pair sit at mirror-image places, and the VSS spine runs on the
-# centre line, where it also ties every shield.
+# centre line, where it also ties every shield. Spines keep 0.7 um apart
+# where they overlap.
 set spines {}
 proc spine_free {x low high} {
     global spines
@@ -353,11 +354,11 @@ proc net_tracks {net} {
     return $found
 }
 proc track_range {found} {
+    global channel_nets track_y
     set ys {}
     foreach entry $found {
         lassign $entry row channel net
         if {$net eq "shield"} {
-            global channel_nets track_y
             foreach name $channel_nets($row,$channel) y $track_y($row,$channel) {
                 if {$name eq "shield"} { lappend ys $y }
             }
@@ -380,8 +381,6 @@ proc middle {net} {
 }
 
 puts "nbias_comparator: joining the channels"
-set joined {}
-set shield_spans {}
 lassign [track_range [net_tracks VSS]] low high vss_ys
 if {[llength $vss_ys] > 1} {
     lappend spines [list 0.0 $low $high]
@@ -406,8 +405,11 @@ foreach pair $pairs {
     set join_x($first) $x
     set join_x($second) [expr {-$x}]
 }
-foreach net [concat {*}$channel_nets(0,upper) {*}$channel_nets(0,lower) {*}$channel_nets(1,upper) \
-        {*}$channel_nets(1,lower) {*}$channel_nets(2,upper) {*}$channel_nets(2,lower)] {
+set all_nets {}
+for {set row 0} {$row < $row_count} {incr row} {
+    lappend all_nets {*}$channel_nets($row,upper) {*}$channel_nets($row,lower)
+}
+foreach net $all_nets {
     if {$net eq "shield" || [info exists join_x($net)]} { continue }
     set found [net_tracks $net]
     if {[llength $found] < 2} {
