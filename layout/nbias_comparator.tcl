@@ -85,7 +85,7 @@ set ports {VDD VSS cmp_clk inp inn go}
 # the guard ring's outer edge L/2 + 0.8 and W/2 + 0.87 or W/2 + 0.915 out.
 set gap 1.4
 set pitch 0.7
-set margin 0.8
+set margin 0.4
 
 # Turn the outer rows over
 # A turned row takes its gates to the channel below it and its source, drain
