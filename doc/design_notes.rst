@@ -225,6 +225,28 @@ Pump layout failed DRC and LVS
    Fix: the script was corrected, and the pump configuration ends in
    SIGNOFF PASS.
 
+Deep n-well diodes held the output below its threshold
+   Cause: the kit's pw2dn and ps2dn cards set a series resistance of
+   900e-12 ohm with no rs_int to clear it, the fault already met with the
+   well diode pw2nd. Placed at the top level with the drawn areas, the
+   pw2dn diode passed 3.4 uA of garbage current between VDD and VNEG at
+   tt while reverse-biased by 2.8 V, measured with zero-volt sources on
+   each block's VNEG pin in a copy of ``regulate``. The output then sat
+   near -1.0 V with the pump stopped for microseconds and 1 mV of ripple,
+   and wake-up at slow moved by 0.8 us.
+   Fix: spice/nbias_pump_wells.spice gives the two diodes the kit's
+   parameters and corner switches without the series resistance.
+   ``regulate`` at tt then gives -0.991 V and 24.7 mV of ripple again.
+
+Delay resistors gave a false operating point at slow
+   Cause: the clock generator's four res_xhigh_po delay resistors drove the
+   operating point of the whole generator at slow into values near
+   2e166, and ngspice reported an error in dynamic gmin stepping
+   (``stress`` at slow), which voids a run.
+   Fix: res_high_po of 0.35 um and L = 114 um, about the same 100 kohm.
+   The handover lag is 10.8 ns at tt, 14.2 ns at slow and 10.5 ns at fast
+   (``nbias_clkgen_timing``).
+
 Power-down current 521 nA at the fast corner
    Cause: ``powerdown`` now breaks the supply current down by block, from
    each MOS device's saved terminal currents. At fast the pump took 452 nA,
@@ -233,7 +255,10 @@ Power-down current 521 nA at the fast corner
    leaks 0.51 uA at ff, 105 C, against 0.1 nA for an hvt one.
    Fix: hvt PMOS in both stages of both pump drivers. The whole generator
    then draws 69.9 nA at fast (with the extracted pump), and wake-up at the
-   slow corner moved by less than 1%.
+   slow corner moved by less than 1%. Parking both plates high in
+   power-down instead, with standard pull-ups, gave 47.7 nA but added a
+   transfer at every bias_en edge and left a top plate 0.5 V below ground
+   before the first handover, so it was not kept.
 
 Comparator drew 5.9 uA at the fast corner
    Cause: after the tail stops, the winning output sags to about 1.5 V, and
