@@ -301,6 +301,31 @@ Output at +0.5 V through the whole supply ramp
    on the same rail does. The datasheet must state that VREF may not lead
    VDD.
 
+Overstress at the fast corner (open)
+   Cause: at the fast corner the supply is 1.98 V, exactly the thin-oxide
+   rating that ``stress`` applies to every terminal pair. Every node that
+   swings rail to rail therefore has no margin, and one held 1 mV past a
+   rail for 1 ns fails. Such nodes are found in every block and in the
+   kit buffers at the top level: while a neighbouring node moves, coupled
+   current flows through the driver's on-resistance and holds its output
+   about 1 mV past the rail (the comparator's oab and obb, for example,
+   while oa and ob rise together).
+   Attempts, each with ``stress`` at fast:
+
+   1. Own gates with junction areas in the clock generator, and a ratioed
+      latch in the comparator: the least margin went from -240 mV to
+      about -0.9 mV, with about 540 items between 0 and -1 mV.
+   2. A slower reset edge and wider decision NMOS in the comparator: its
+      own items went from -15 mV at the crossings to -1 to -2 mV. Wider
+      hvt pull-ups did not help, since their channel capacitance grows as
+      their resistance falls.
+   3. The same run with reltol = 1e-4, vntol = 1e-7 and abstol = 1e-13 in
+      place of the defaults gave -0.874 mV against -0.908 mV, so the
+      figure is the circuit's and not the simulator's tolerance.
+
+   The row stays unmet at fast with its best figure and is listed in
+   ``signoff/pending``. It is met at tt and slow.
+
 Longer runs
 -----------
 

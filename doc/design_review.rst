@@ -4,7 +4,9 @@ Design review
 The plan of Nbias was reviewed before design work began. Each reviewer worked
 concrete cases by hand through the plan at its worst corner, with real loads,
 and reported only faults that could be shown. No simulation was run in the
-review. A second reading of the plan later added cases C1 and C2. The table
+review. A second reading of the plan later added cases C1 and C2, and a
+review of the first cut, run whole in sign-off and at the crossings of the
+specification's ranges, added F1 to F5. The table
 keeps each failing case, its severity, the fix and the run that covers it.
 Where the run is not built yet, the part that will cover it is named, and it
 stands in ``signoff/pending``.
@@ -117,3 +119,52 @@ stands in ``signoff/pending``.
        null as VNEG ramps), and the row ``wakeup_threshold_error``, a
        wake-up with VREF at 0.964 V, which moves the threshold by the
        budgeted +36 mV.
+   * - F1
+     - Overstress: -198 mV at tt, -240 mV at fast and -343 mV at ff, 1.98 V,
+       -40 C with slow passives, at floating stack nodes of kit cells in
+       nbias_clkgen (no junction areas inside a leaf block), then -191 mV
+       at fast in the comparator's NAND latch.
+     - serious
+     - Own gates in nbias_clkgen with junction areas, transmission-gate
+       latches and lead at the rail side of each stack. A ratioed SR latch
+       with no stack in the comparator, and a slower reset edge against the
+       kick on xa. Least margin now +45 mV at tt and +53 mV at slow. At
+       fast it is about -0.9 mV, from rail nodes held about 1 mV past a
+       rail where VDD equals the rating, and stays listed.
+     - ``stress`` at tt, slow and fast in CI; ``make stress-fast-cold``
+       (ff, 1.98 V, -40 C, slow passives) and ``make crossings``.
+   * - F2
+     - The pump's top plate sat 565 mV below its p-well early in wake-up
+       at fast, and the netlist had no deep n-well diodes.
+     - moderate
+     - pw2dn and ps2dn at the drawn areas in spice/nbias_pump_wells.spice,
+       since extraction gives them back only as 8.8 fF. lvt output switches
+       and 4 um ground switches. The first handovers still reach 523 mV at
+       tt and 745 mV at slow (held 1 ns). The kit's junction model gives
+       3.7 fC and 0.9 fC injected over the whole wake-up, under 0.4% of
+       one 1.1 pC transfer, so it is recorded, not cured.
+     - The ``forward`` ranking of ``stress`` at every corner, and
+       ``signoff/pending`` (review:pump_forward_bias).
+   * - F3
+     - Comparator offset sigma 7.0 mV against 4 mV, so fifty seeds of
+       ``regulate`` at fast put the worst mean 7 mV inside -0.94 V.
+     - serious for yield
+     - Three recorded attempts within the StrongARM (see the design
+       notes). The kept one has an hvt input pair of 4/2 um, reset devices
+       of 1/0.5 um and latch NMOS of 2/0.5 um: 3.87 mV at tt over ten
+       seeds. It costs current, 1.6 to 1.8 uA against the 1.0 uA budget.
+     - ``make comparator-offset`` and the ``regulation_mismatch`` row.
+   * - F4
+     - Power-down current 521 nA at fast against the 300 nA stretch row.
+     - moderate
+     - ``powerdown`` prints the current of each block. The pump took 452 nA
+       through the standard-threshold pull-up of a plate parked low. hvt
+       PMOS in both driver stages give 69.9 nA at fast.
+     - ``powerdown`` at tt and fast (``supply_powerdown``,
+       ``supply_powerdown_hot``).
+   * - F5
+     - The pump charge bench repeated one pump five times in 373 lines.
+     - style
+     - One pump, the held level as a parameter and a loop with
+       ``alterparam``, 55 lines.
+     - ``nbias_pump_charge`` in ``make blocks``.
