@@ -109,6 +109,8 @@ comparator-offset: all | build/runs
 	signoff sim benches/blocks/blocks.toml nbias_comparator_offset --corner tt --samples 10 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
 
 # Run the crossings of the supply, temperature and process ranges
+# Give JOBS=N for the cores that the runs may take.
+JOBS ?= 6
 CROSSINGS := benches/crossings/crossings.toml
 CROSSING_BENCHES := stress wakeup nbias_clkgen_timing nbias_pump_wake nbias_comparator_resolve \
                     nbias_divider_step nbias_clamp_release
@@ -117,7 +119,7 @@ stress-fast-cold: all | build/runs
 	signoff sim $(CROSSINGS) stress --corner ff_passives_slow --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
 
 crossings: all | build/runs
-	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j $(JOBS) --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
 
 # Run the block benches at one corner
 # Give CORNER=slow or CORNER=fast for the others.

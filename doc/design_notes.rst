@@ -370,3 +370,102 @@ run whose figures the README gives.
      - READY stayed low for the whole 12 us run and VNEG stayed within
        31 mV of ground. The wake-up figure itself has no value, as
        intended.
+   * - ``make crossings``
+     - ``stress``, ``wakeup`` and the shortest bench of each block at five
+       crossings of the ranges, with the pump extracted (see the table
+       below)
+     - Every block works at every crossing. ``stress`` misses by -2.6 mV
+       at fast_cold_high and -3.1 mV at ff_passives_slow, the same rail
+       items as at the fast corner (worst: a pump driver NMOS). Listed
+       under the overstress row. The pump's first handovers forward-bias
+       the output switch by 418 to 749 mV, listed as
+       review:pump_forward_bias.
+   * - ``make stress-fast-cold``
+     - ``stress`` at ff, 1.98 V, -40 C with slow passives (F1)
+     - Part of ``make crossings``: -3.1 mV held, -310 mV raw, against
+       -343 mV held before the clock generator's own gates. Failed, listed.
+   * - ``make comparator-offset``
+     - ``nbias_comparator_offset`` at tt over ten seeds (F3)
+     - Sigma 3.87 mV, samples -4.25 to +8.59 mV. Met against 4 mV.
+
+Crossings
+---------
+
+``make crossings`` runs every bench below at each crossing. The corners are
+slow_cold (ss, 1.62 V, -40 C), fast_hot_low (ff, 1.62 V, 105 C),
+fast_cold_high (ff, 1.98 V, -40 C), ss_passives_fast (ss, 1.62 V, -40 C,
+low resistance, high capacitance) and ff_passives_slow (ff, 1.98 V, -40 C,
+high resistance, low capacitance). The pump is extracted and every other
+block is its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 15 15
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - fast_cold_high
+     - ss_passives_fast
+     - ff_passives_slow
+   * - ``stress`` least margin, held (mV)
+     - +56.1
+     - +195.1
+     - -2.6
+     - +65.4
+     - -3.1
+   * - ``stress`` largest forward bias, held (mV)
+     - 748
+     - 517
+     - 423
+     - 749
+     - 419
+   * - ``wakeup`` time (us), limit 8
+     - 6.05
+     - 4.59
+     - 3.69
+     - 5.59
+     - 4.04
+   * - ``wakeup`` lowest output after settling (V)
+     - -1.011
+     - -1.003
+     - -1.028
+     - -1.014
+     - -1.029
+   * - ``nbias_clkgen_timing`` lag, rise / fall (ns)
+     - 14.8 / 14.6
+     - 11.0 / 10.9
+     - 9.9 / 9.8
+     - 14.9 / 14.7
+     - 9.5 / 9.5
+   * - ``nbias_clkgen_timing`` dead time, rise / fall (ns)
+     - 1.14 / 1.30
+     - 0.73 / 0.86
+     - 0.70 / 0.69
+     - 1.17 / 1.37
+     - 0.67 / 0.65
+   * - ``nbias_pump_wake`` time to -0.94 V (us)
+     - 5.22
+     - 3.78
+     - 2.91
+     - 4.73
+     - 3.26
+   * - ``nbias_comparator_resolve`` at 1 mV (ns)
+     - 8.85
+     - 4.33
+     - 3.05
+     - 8.85
+     - 3.05
+   * - ``nbias_divider_step`` DC ratio
+     - 0.5034
+     - 0.5034
+     - 0.5034
+     - 0.5035
+     - 0.5034
+   * - ``nbias_clamp_release`` to -50 mV (ns)
+     - 252
+     - 325
+     - 171
+     - 252
+     - 171
+
