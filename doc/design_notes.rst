@@ -184,6 +184,35 @@ Comparator SR latch overstressed its stack node
    PMOS of L = 2 um let the set edge kick the high node above VDD, which the
    short hvt keeper holds.
 
+Comparator input pair overstressed by a kick on xa
+   Cause: when the tail recharges the common source after reset, the
+   input pair (8 um2 each) forms its channel and draws part of that charge
+   from xa, which nothing holds any more once the reset edge has fallen in
+   about 0.25 ns. xa fell to -0.63 V raw, and Minp held -13 mV and -15 mV
+   past its rating at fast_cold_high and ff_passives_slow (``stress``).
+   Fix: a slower reset falling edge (Mresetn 0.42/1 um), so the tail opens
+   while Mresetxa and Mresetxb still hold xa and xb. L = 0.5 um still gave
+   -17 mV, and L = 2 or 4 um cost resolve time or current on the
+   extracted layout. The offset over ten seeds is 3.87 mV after it
+   (``nbias_comparator_offset``).
+
+Comparator decision node stranded above VDD
+   Cause: with the slower reset edge, decidedmid followed an overshoot of
+   decided and was left at 2.00 V for about 50 ns at fast (``stress``,
+   -22 mV).
+   Fix: decision NMOS of 0.84 um.
+
+Extracted comparator draws three times its schematic current (open)
+   Cause: the layout joins each net by its own metal3 track and metal4
+   spines, which adds 247 fF (oa, ob, oab and obb 27 to 30 fF each, the
+   common source 48 fF). The extracted comparator draws 5.3 uA at tt and
+   resolves in 19.52 ns at slow (``signoff run signoff/nbias_comparator.toml``),
+   against 1.6 uA and 8.85 ns on the schematic. A single-row floorplan
+   gave 4.9 uA and 19.88 ns, a three-row one the figures above.
+   Fix: none yet. Direct metal1 and metal2 wiring between abutting devices
+   is needed. Until then the whole generator simulates the comparator's
+   schematic, and the item is listed in ``signoff/pending``.
+
 Comparator resolve bench gave negative delays
    Cause: the ratioed latch starts in no defined state, so the first
    decision was measured from an output that was already moving.
@@ -254,11 +283,12 @@ Power-down current 521 nA at the fast corner
    bottom plate is parked low, and its standard-threshold 4 um driver PMOS
    leaks 0.51 uA at ff, 105 C, against 0.1 nA for an hvt one.
    Fix: hvt PMOS in both stages of both pump drivers. The whole generator
-   then draws 69.9 nA at fast (with the extracted pump), and wake-up at the
-   slow corner moved by less than 1%. Parking both plates high in
-   power-down instead, with standard pull-ups, gave 47.7 nA but added a
-   transfer at every bias_en edge and left a top plate 0.5 V below ground
-   before the first handover, so it was not kept.
+   then draws 47.7 nA at fast in the sign-off run (pump extracted), of
+   which the comparator takes 42.1 nA and the clock generator 5.2 nA, and
+   wake-up at the slow corner moved by less than 1% (``nbias_pump_wake``).
+   Parking both plates high in power-down instead, with standard pull-ups,
+   added a transfer at every bias_en edge and left a top plate 0.5 V below
+   ground before the first handover, so it was not kept.
 
 Comparator drew 5.9 uA at the fast corner
    Cause: after the tail stops, the winning output sags to about 1.5 V, and

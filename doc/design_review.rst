@@ -159,7 +159,7 @@ stands in ``signoff/pending``.
      - moderate
      - ``powerdown`` prints the current of each block. The pump took 452 nA
        through the standard-threshold pull-up of a plate parked low. hvt
-       PMOS in both driver stages give 69.9 nA at fast.
+       PMOS in both driver stages give 47.7 nA at fast, 0.52 nA at tt.
      - ``powerdown`` at tt and fast (``supply_powerdown``,
        ``supply_powerdown_hot``).
    * - F5

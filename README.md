@@ -9,7 +9,8 @@ divider from the 1.000 V reference puts its midpoint at 0 V when the output is
 at the target, and a PMOS-input StrongARM comparator reads that midpoint once a
 clock cycle and lets the next pump cycle run or skips it. A thick-oxide clamp
 holds the wells at ground in power-down, and a SystemVerilog sequencer orders
-the clamp, the divider, the comparator and the pump.
+the clamp, the divider, the comparator and the pump. The pump core and the
+comparator are drawn in Magic and extracted.
 
 ```
  VREF ──[divider switch]──┬── R ──┬── R ──┬──────────────┬──► VNEG (p-wells: 100 pF,
@@ -39,38 +40,81 @@ the clamp, the divider, the comparator and the pump.
 
 ## Results
 
-Every figure below comes from the schematics (leaf cells as xschem netlists,
-the sequencer in d_cosim) in the sign-off run `signoff run signoff/nbias.toml`,
-with the worst corner of the three (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C;
-fast: ff, 1.98 V, 105 C). Nothing is drawn or extracted yet, so the two rows
-that the specification states on the extracted layout are met on the
-schematic only.
+The figures below come from the sign-off runs `signoff run signoff/nbias.toml`,
+`signoff run signoff/nbias_pump.toml` and `signoff run signoff/nbias_comparator.toml`
+that CI makes, at the worst of the three corners (tt: 1.8 V, 27 C; slow: ss,
+1.62 V, -40 C, high resistance, low capacitance; fast: ff, 1.98 V, 105 C, low
+resistance, high capacitance). In the whole-generator benches the pump core is
+simulated from its extracted layout (capacitance only, with its deep n-well
+diodes beside it) and every other block from its schematic, the sequencer in
+d_cosim. The comparator is drawn and extracted too, but its extracted netlist
+draws about 5.3 uA at tt, so the whole generator still simulates its schematic,
+and its own row is judged on the extracted layout in its own configuration.
 
-| Figure | Bench | Limit | Result | Worst corner |
-|---|---|---|---|---|
-| Mean output in regulation, 1 uA | regulate | -1.000 V +/- 60 mV | -0.988 V at tt; -0.986 to -0.991 V over corners | slow |
-| Mean output, ten mismatch seeds | regulate | -1.000 V +/- 60 mV | -0.974 to -1.004 V | tt, seed 1 |
-| Output ripple, 1 uA | regulate | 60 mV | 33.8 mV | fast |
-| Supply current regulating, 1 uA | regulate | 6.5 uA | 2.76 uA | tt |
-| Wake-up into -1.000 V +/- 60 mV, 1 uA | wakeup | 8 us | 6.09 us | slow |
-| Wake-up with the threshold moved +36 mV | wakeup | 8 us | 4.10 us | tt |
-| Release to within 50 mV of ground | release | 2 us | 0.79 us | fast |
-| Output during the supply ramp | poweron | 50 mV | 5.6 mV | slow |
-| Supply current in power-down | powerdown | 50 nA | 1.6 nA | tt |
-| Comparator, 1 mV at 0 V | comparator | 20 ns | 4.56 ns | slow |
-| Least margin to a device rating | stress | 0 mV | -240 mV (unmet, listed in `signoff/pending`) | fast |
-| Power-down current, stretch | powerdown | 300 nA | 521 nA (unmet) | fast |
-| Regulating current with no load, stretch | noload | 2 uA | 1.60 uA | tt |
+| Figure | Run and bench | Limit | Result | Worst corner | From |
+|---|---|---|---|---|---|
+| Mean output in regulation, 1 uA | nbias, regulate | -1.000 V +/- 60 mV | -0.991 V at tt; -0.987 to -0.995 V over corners | slow | pump extracted, rest schematic |
+| Mean output, ten mismatch seeds | nbias, regulate | -1.000 V +/- 60 mV | -0.983 to -0.997 V | tt, seed 1 | pump extracted, rest schematic |
+| Output ripple, 1 uA | nbias, regulate | 60 mV | 33.7 mV | fast | pump extracted, rest schematic |
+| Supply current regulating, 1 uA | nbias, regulate | 6.5 uA | 3.10 uA | tt | pump extracted, rest schematic |
+| Wake-up into -1.000 V +/- 60 mV, 1 uA | nbias, wakeup | 8 us | 6.65 us | slow | pump extracted, rest schematic |
+| Wake-up with the threshold moved +36 mV | nbias, wakeup | 8 us | 4.14 us | tt | pump extracted, rest schematic |
+| Release to within 50 mV of ground | nbias, release | 2 us | 0.79 us | fast | pump extracted, rest schematic |
+| Output during the supply ramp | nbias, poweron | 50 mV | 4.4 mV | slow | pump extracted, rest schematic |
+| Supply current in power-down | nbias, powerdown | 50 nA | 0.52 nA | tt | pump extracted, rest schematic |
+| Least margin to a device rating | nbias, stress | 0 mV | -1.0 mV at fast (unmet, listed); +45 mV at tt, +53 mV at slow | fast | pump extracted, rest schematic |
+| Comparator, 1 mV at 0 V, in the generator | nbias, comparator | 20 ns | 7.74 ns | slow | schematic |
+| Comparator, 1 mV at 0 V, alone | nbias_comparator, resolve | 20 ns | 19.52 ns | slow | extracted |
+| Pump charge per transfer into -1.0 V | nbias_pump, transfer | 0.66 to 2.4 pC | 0.739 to 1.481 pC | slow | extracted |
+| Pump phase dead time, both CLK edges | nbias, nbias_clkgen_timing | 0.4 ns | 0.72 ns | fast | pump extracted, clock generator schematic |
+| Power-down current, stretch | nbias, powerdown | 300 nA | 47.7 nA | fast | pump extracted, rest schematic |
+| Regulating current with no load, stretch | nbias, noload | 2 uA | 1.81 uA | tt | pump extracted, rest schematic |
 
-The real-number model, the sequencer's own bench and flow, the layouts and the
-planted faults are not built yet, so their rows stand in `signoff/pending`.
-The supply currents are the transistors' alone. d_cosim draws no current for
-the sequencer, whose share will come from the flow's power report.
+`powerdown` also prints the current of each block. At the fast corner the
+comparator takes 42.1 nA of the 47.7 nA and the clock generator 5.2 nA.
+
+The overstress row misses at the fast corner by about 1 mV: there the supply
+equals the 1.98 V rating of the thin-oxide devices, and rail nodes held about
+1 mV past a rail for over 1 ns fail it (see `doc/design_notes.rst`). It is
+listed in `signoff/pending` with the other open items: the extracted comparator
+in the whole-generator benches, the pump's forward bias at its first handovers
+and the comparator's current against its budget. The real-number model, the
+sequencer's own bench, reset test and flow, two of the planted faults and the
+datasheet are not built yet, so their rows stand there too. The supply currents
+are the transistors' alone. d_cosim draws no current for the sequencer, whose
+share will come from the flow's power report.
+
+The results of the longer runs outside CI, including the five crossings of the
+supply, temperature and process ranges, are in `doc/design_notes.rst`.
+
+## Layout
+
+The pump core and the comparator are drawn by short Magic Tcl scripts
+(`layout/nbias_pump.tcl`, `layout/nbias_comparator.tcl`) with Magic's device
+generators. Both are clean in Magic's and the kit's KLayout DRC and match their
+schematics in LVS. `make layout-plots` draws the pictures below from the built
+GDS.
+
+| Block | Size | Contents |
+|---|---|---|
+| nbias_pump | 106.5 x 61.4 um | two 27 x 27 um MIM flying capacitors and the two switch halves mirrored about the centre; the output switches in one deep n-well with a guard ring, p-well on VNEG and deep n-well on VDD |
+| nbias_comparator | 2332 um2 | three mirrored rows; the input pair as dummy A B B A dummy, the latch symmetric, VSS shields around the pair nets |
+
+![Pump core layout](doc/nbias_pump_layout.png)
+
+![Comparator layout](doc/nbias_comparator_layout.png)
+
+### Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Dead-time receiver of the clock generator fed ahead of its RC | tests/faults/clkgen_no_dead_time.patch | nbias, row clkgen_dead_time_rise |
+| Input-pair finger wired to the wrong input | tests/faults/comparator_swapped_finger.patch | nbias_comparator, LVS |
 
 ## Getting started
 
 You need the SKY130 kit under `PDK_ROOT`, ngspice, xschem, Icarus Verilog,
-Python 3 and the `signoff` command, which judges every figure of the
+Magic, Netgen, KLayout, Python 3 and the `signoff` command, which judges every figure of the
 specification. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that every item still failing is listed in `signoff/pending`.
 
@@ -97,12 +141,13 @@ bash .ci/run
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: nbias_clkgen, nbias_pump, nbias_comparator, nbias_divider, nbias_clamp |
-| spice/ | the top level nbias and its wire-load estimates |
+| spice/ | the top level nbias, its wire-load estimates and the pump's deep n-well diodes |
+| layout/ | Magic scripts of the pump core and the comparator, and the picture script |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks of the sign-off and block benches |
+| benches/ | ngspice decks of the sign-off, block and crossing benches |
 | nbias/ | measurement code (numpy, scipy) |
-| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations of the generator, the pump and the comparator, the locked limits and the pending list |
 | doc/ | design review, design notes and plots |
 
 The longer runs that stay outside CI are make targets (`make longer`), and
