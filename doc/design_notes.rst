@@ -360,8 +360,10 @@ Longer runs
 -----------
 
 These runs stay outside CI. Each is a make target, and its log lands in
-``build/runs``. All are on the schematic, with the same cells as the sign-off
-run whose figures the README gives.
+``build/runs``. The first seven rows were run on the first cut, every block
+a schematic, and were not run again after the changes recorded above, so
+their figures are those of the first cut. The rows from ``make crossings``
+on were run on the present design with the pump extracted.
 
 .. list-table::
    :header-rows: 1
