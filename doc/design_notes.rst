@@ -419,6 +419,11 @@ on were run on the present design with the pump extracted.
    * - ``make comparator-offset``
      - ``nbias_comparator_offset`` at tt over ten seeds (F3)
      - Sigma 3.87 mV, samples -4.25 to +8.59 mV. Met against 4 mV.
+   * - ``make wakeup-fast-mismatch``
+     - ``wakeup`` at the fast corner over ten fixed seeds (R3), present
+       design
+     - Wake-up 3.096 to 3.103 us. Lowest output after settling -1.031 to
+       -1.008 V, so every trough stays within 60 mV. Met.
 
 Crossings
 ---------
