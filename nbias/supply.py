@@ -1,7 +1,5 @@
 """Supply current by block"""
 
-import numpy as np
-
 from nbias import measure, rawfile
 
 MOS_TERMINALS = "dgsb"
