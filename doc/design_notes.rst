@@ -202,16 +202,70 @@ Comparator decision node stranded above VDD
    -22 mV).
    Fix: decision NMOS of 0.84 um.
 
-Extracted comparator draws three times its schematic current (open)
-   Cause: the layout joins each net by its own metal3 track and metal4
-   spines, which adds 247 fF (oa, ob, oab and obb 27 to 30 fF each, the
-   common source 48 fF). The extracted comparator draws 5.3 uA at tt and
-   resolves in 19.52 ns at slow (``signoff run signoff/nbias_comparator.toml``),
-   against 1.6 uA and 8.85 ns on the schematic. A single-row floorplan
-   gave 4.9 uA and 19.88 ns, a three-row one the figures above.
-   Fix: none yet. Direct metal1 and metal2 wiring between abutting devices
-   is needed. Until then the whole generator simulates the comparator's
-   schematic, and the item is listed in ``signoff/pending``.
+Extracted comparator draws three times its schematic current
+   Cause: the first layout joined each net by its own metal3 track in the
+   channel of each row and by metal4 spines, with VSS shields beside the
+   pair nets, which added 247 fF (oa, ob, oab and obb 27 to 30 fF each, the
+   common source 48 fF). It drew 5.3 uA at tt and resolved in 19.52 ns at
+   slow. Dropping the shields alone gave 189 fF, and a wider track pitch
+   210 fF, since the spines grew longer.
+   Fix: ``layout/nbias_comparator.tcl`` was redrawn in four rows whose
+   neighbours share the channel between them, with the tracks of each
+   channel assigned by hand, nets side by side on one track where their
+   spans allow, the dummies tied to their own ring in metal1, one body tie
+   for each run of rings, and the tail switches in the logic row's well.
+   The script checks that no two nets on a track overlap and that no two
+   stubs of other nets cross. The wiring is 118 fF and the area 879 um2
+   (27.0 x 32.6 um); the comparator draws 3.14 uA at tt and resolves in
+   14.70 ns at slow (``signoff run signoff/nbias_comparator.toml``).
+
+Systematic offset of the redrawn comparator
+   Cause: the input pair runs at about 1.2 V of overdrive, so each fF of
+   imbalance between xa and xb moves the offset by about 29 mV (found by
+   making one pair of extracted capacitances equal at a time and bisecting
+   the offset again). The first redrawn layout gave +7.6 mV at tt
+   (``nbias_comparator_offset`` on the extracted netlist), and a trim on xa
+   that nulled tt still left +1.42 mV at fast, more than the 1 mV of the
+   resolve bench, because oab coupled to ob and not to oa.
+   Fix: oa and ob share one track, left and right of the centre line, in
+   three of the four channels they cross, with two spines each; empty
+   tracks keep the common source and VSS off xa and xb; xa runs 1.4 um
+   further out at each end. The offset is -0.36, +0.64 and -0.67 mV at tt,
+   fast and slow (no mismatch, extracted), against 0.01 mV on the
+   schematic.
+
+Keeper of the comparator's latch kicked below ground
+   Cause: with the extracted comparator in ``stress`` at fast, stateb was
+   held 6.3 mV below ground. When obb falls, it couples into stateb, and go
+   dips by 200 mV as the clock generator's gating latch opens onto it and
+   kicks stateb through the output inverter. The 0.42 / 2 um keeper that
+   holds stateb low restores it slowly.
+   Fix: an isolating inverter (Mgobp, Mgobn) drives the output inverter from
+   state, so go no longer couples into the keepers, stateb was moved off the
+   obb track, and the keepers became 0.42 / 1 um. 0.84 / 1 um keepers no
+   longer let Msetgo flip the latch at slow. With the extracted comparator
+   the least margin at fast went from -6.3 mV to -1.64 mV; with its
+   schematic the generator gives -0.96 mV there, as before.
+
+Extracted comparator in the whole generator (open)
+   With the comparator's layout key added to ``signoff/nbias.toml``, one
+   ``signoff sim`` run each gave: ``regulate`` at tt -0.991 V, 25.9 mV of
+   ripple and 4.21 uA; ``wakeup`` at slow 6.65 us; ``comparator`` at slow
+   14.69 ns; ``stress`` +173 mV at tt, +281 mV at slow and -1.64 mV at
+   fast. Two rows do not hold:
+
+   - ``noload`` at tt gives 2.88 uA against the 2 uA stretch row (1.81 uA
+     with the schematic), since the 118 fF of wiring switch every cycle.
+   - ``powerdown`` at fast gives 124 nA from the supply, but its breakdown
+     by block stops on its closure check: the shares add up to 108 nA.
+     Summing the saved terminal currents at the comparator's own nodes
+     leaves up to 27 nA at cs, decided, xa and xb, where the extracted
+     devices list drain and source in the reverse of the schematic's
+     order. Why the saved currents of those devices do not add up is not
+     found yet.
+
+   So the whole generator still simulates the comparator's schematic, and
+   the item stays in ``signoff/pending``.
 
 Comparator resolve bench gave negative delays
    Cause: the ratioed latch starts in no defined state, so the first
@@ -223,8 +277,10 @@ Comparator layout stuck at one decision
    spans. The comparator moves about 9 mV per fF of imbalance between xa and
    xb and 4 mV per fF between oa and ob, so go stuck at either sign of a
    1 mV input.
-   Fix: VSS shields around the pairs, mirrored track spans and 0.4 um more
-   track on xa. The extracted offset is 0.03 mV at each corner.
+   Fix, in that first layout: VSS shields around the pairs, mirrored track
+   spans and 0.4 um more track on xa. The extracted offset was 0.03 mV at
+   each corner. The layout has since been redrawn (see "Systematic offset
+   of the redrawn comparator").
 
 Pump's top plate forward-biased early in wake-up
    Cause: each output switch has its gate on the other plate, which sits at
@@ -352,6 +408,10 @@ Overstress at the fast corner (open)
    3. The same run with reltol = 1e-4, vntol = 1e-7 and abstol = 1e-13 in
       place of the defaults gave -0.874 mV against -0.908 mV, so the
       figure is the circuit's and not the simulator's tolerance.
+   4. An isolating inverter ahead of go and keepers of 0.42 / 1 um in the
+      comparator's latch (see "Keeper of the comparator's latch kicked below
+      ground"): -0.96 mV with the comparator's schematic, -1.64 mV with its
+      extracted layout.
 
    The row stays unmet at fast with its best figure and is listed in
    ``signoff/pending``. It is met at tt and slow.

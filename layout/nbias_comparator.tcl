@@ -26,23 +26,11 @@ proc cut {layer x1 y1 x2 y2} {
 # Devices of each row, top row first: name, kit device, W, L, left diffusion, gate, right diffusion, body
 # The StrongARM is mirrored about the centre line x = 0: the input pair is
 # split into halves in the order dummy A B B A dummy, and every device of one
-# half has its mirror image in the other half of its row. The SR latch and
-# the reset inverter sit at the right end of their rows. Halves of one
-# schematic device end in a digit and merge in LVS.
+# half has its mirror image in the other half of its row. The logic takes
+# two rows below the core, NMOS above PMOS, so their gates share one channel,
+# and the tail switches sit at the left end of the PMOS logic row, whose well
+# they share. Halves of one schematic device end in a digit and merge in LVS.
 set rows {
-    {
-        Mdecidedpa  pfet_01v8     0.42 0.15  decided    oab      VDD        VDD
-        Mbufpa      pfet_01v8_hvt 0.84 0.15  oab        oa       VDD        VDD
-        Mclock      pfet_01v8     1    0.15  tail       reset    VDD        VDD
-        Mstop       pfet_01v8     1    0.15  cs         decided  tail       VDD
-        Mbufpb      pfet_01v8_hvt 0.84 0.15  VDD        ob       obb        VDD
-        Mdecidedpb  pfet_01v8     0.42 0.15  VDD        obb      decided    VDD
-        Msetgo      pfet_01v8_hvt 1    0.15  state      obb      VDD        VDD
-        Mkeeppa     pfet_01v8_hvt 0.42 0.15  VDD        stateb   state      VDD
-        Mkeeppb     pfet_01v8_hvt 0.42 0.15  stateb     state    VDD        VDD
-        Mcleargo    pfet_01v8_hvt 1    0.15  VDD        oab      stateb     VDD
-        Mgop        pfet_01v8     0.84 0.15  go         stateb   VDD        VDD
-    }
     {
         Mdummya     pfet_01v8_hvt 2    2     cs         cs       cs         cs
         Minp1       pfet_01v8_hvt 2    2     xa         inp      cs         cs
@@ -54,29 +42,46 @@ set rows {
         Mdummyb     pfet_01v8_hvt 2    2     cs         cs       cs         cs
     }
     {
-        Mdecidedna  nfet_01v8     0.84 0.15  decided    oab      decidedmid VSS
-        Mbufna      nfet_01v8     0.42 0.15  oab        oa       VSS        VSS
         Mresetoa    nfet_01v8     0.42 0.15  oa         reset    VSS        VSS
         Mresetxa    nfet_01v8     1    0.5   xa         reset    VSS        VSS
         Mlatchna    nfet_01v8     2    0.5   oa         ob       VSS        VSS
         Mlatchnb    nfet_01v8     2    0.5   VSS        oa       ob         VSS
         Mresetxb    nfet_01v8     1    0.5   VSS        reset    xb         VSS
         Mresetob    nfet_01v8     0.42 0.15  VSS        reset    ob         VSS
-        Mbufnb      nfet_01v8     0.42 0.15  VSS        ob       obb        VSS
+    }
+    {
+        Mresetn     nfet_01v8     0.42 1     reset      cmp_clk  VSS        VSS
+        Mbufna      nfet_01v8     0.42 0.15  oab        oa       VSS        VSS
+        Mdecidedna  nfet_01v8     0.84 0.15  decided    oab      decidedmid VSS
         Mdecidednb  nfet_01v8     0.84 0.15  decidedmid obb      VSS        VSS
-        Mresetn     nfet_01v8     0.42 1     VSS        cmp_clk  reset      VSS
+        Mbufnb      nfet_01v8     0.42 0.15  VSS        ob       obb        VSS
+        Mkeepna     nfet_01v8     0.42 1     state      stateb   VSS        VSS
+        Mkeepnb     nfet_01v8     0.42 1     VSS        state    stateb     VSS
+        Mgobn       nfet_01v8     0.42 0.15  gob        state    VSS        VSS
+        Mgon        nfet_01v8     0.42 0.15  VSS        gob      go         VSS
+    }
+    {
+        Mclock      pfet_01v8     1    0.15  VDD        reset    tail       VDD
+        Mstop       pfet_01v8     1    0.15  tail       decided  cs         VDD
         Mresetp     pfet_01v8     0.84 0.15  reset      cmp_clk  VDD        VDD
-        Mkeepna     nfet_01v8     0.42 2     state      stateb   VSS        VSS
-        Mkeepnb     nfet_01v8     0.42 2     VSS        state    stateb     VSS
-        Mgon        nfet_01v8     0.42 0.15  VSS        stateb   go         VSS
+        Mbufpa      pfet_01v8_hvt 0.84 0.15  oab        oa       VDD        VDD
+        Mdecidedpa  pfet_01v8     0.42 0.15  decided    oab      VDD        VDD
+        Mdecidedpb  pfet_01v8     0.42 0.15  VDD        obb      decided    VDD
+        Mbufpb      pfet_01v8_hvt 0.84 0.15  VDD        ob       obb        VDD
+        Mcleargo    pfet_01v8_hvt 1    0.15  stateb     oab      VDD        VDD
+        Msetgo      pfet_01v8_hvt 1    0.15  VDD        obb      state      VDD
+        Mkeeppa     pfet_01v8_hvt 0.42 0.15  state      stateb   VDD        VDD
+        Mkeeppb     pfet_01v8_hvt 0.42 0.15  VDD        state    stateb     VDD
+        Mgobp       pfet_01v8     0.42 0.15  gob        state    VDD        VDD
+        Mgop        pfet_01v8     0.84 0.15  VDD        gob      go         VDD
     }
 }
 
 # Pair the devices about the centre line of each row
-set centre_pairs {{Mclock Mstop} {Mlatchpa Mlatchpb} {Mlatchna Mlatchnb}}
+set centre_pairs {{Mlatchpa Mlatchpb} {Mlatchna Mlatchnb} {Mdecidedna Mdecidednb} {Mdecidedpa Mdecidedpb}}
 
 # Name the nets that mirror each other, and the ports
-set pairs {{inp inn} {xa xb} {oa ob} {oab obb}}
+set pairs {{inp inn} {xa xb} {oa ob}}
 set ports {VDD VSS cmp_clk inp inn go}
 
 # Geometry of the kit generator's nf=1 devices, from the device centre
@@ -87,76 +92,115 @@ set gap 1.4
 set pitch 0.7
 set margin 0.4
 
-# Turn the outer rows over
-# A turned row takes its gates to the channel below it and its source, drain
-# and body to the channel above it, so the channels of two neighbouring rows
-# that carry oa, ob, xa and xb face each other and their spines stay short.
-set turned {1 0 1}
+# Turn the two middle rows over
+# A row's channels lie above and below it, and neighbouring rows share the
+# channel between them. A turned row takes its gates to the channel below and
+# its source, drain and body to the channel above, so the core rows face
+# each other across xa, xb, oa and ob, and both logic rows put their gates
+# into the channel between them.
+set turned {0 1 1 0}
 
-# List the nets of each channel
-# Pair nets take the tracks nearest the row, each pair between VSS shields,
-# so both nets of a pair see the same neighbours and cross the same stubs.
+# Tie the body of each run of abutted rings at one device
+set body_ties {Mlatchpa Mlatchpb Mresetoa Mresetn Mclock}
+
+# Tie the dummies' gates and diffusions to their own ring
+set dummies {Mdummya Mdummyb}
+
+# List the nets that each channel needs
 set row_count [llength $rows]
+set channel_count [expr {$row_count + 1}]
+for {set channel 0} {$channel < $channel_count} {incr channel} {
+    set members($channel) {}
+}
 for {set row 0} {$row < $row_count} {incr row} {
-    set upper {}
-    set lower {}
     set ring 0.0
     foreach {name device width length left gate right body} [lindex $rows $row] {
         if {[lindex $turned $row]} {
-            set gate_channel lower
-            set diffusion_channel upper
+            set gate_channel [expr {$row + 1}]
+            set diffusion_channel $row
         } else {
-            set gate_channel upper
-            set diffusion_channel lower
+            set gate_channel $row
+            set diffusion_channel [expr {$row + 1}]
         }
-        foreach net [list $gate] {
-            if {$net ni [set $gate_channel]} { lappend $gate_channel $net }
+        if {$name in $dummies} {
+            set nets {}
+        } elseif {$name in $body_ties} {
+            set nets [list $left $right $body]
+        } else {
+            set nets [list $left $right]
         }
-        foreach net [list $left $right $body] {
-            if {$net ni [set $diffusion_channel]} { lappend $diffusion_channel $net }
+        foreach net $nets {
+            if {$net ni $members($diffusion_channel)} { lappend members($diffusion_channel) $net }
         }
+        if {$name ni $dummies && $gate ni $members($gate_channel)} { lappend members($gate_channel) $gate }
         set extra [expr {[string match p* $device] ? 0.915 : 0.87}]
         set ring [expr {max($ring, $width / 2.0 + $extra)}]
     }
     set ring_half($row) $ring
-    foreach channel {upper lower} {
-        set nets [set $channel]
-        set order {}
-        set paired {}
-        foreach pair $pairs {
-            if {[lindex $pair 0] in $nets || [lindex $pair 1] in $nets} {
-                lappend paired {*}$pair
-            }
-        }
-        if {[llength $paired] > 0} {
-            lappend order shield
-            foreach {first second} $paired {
-                lappend order $first $second shield
-            }
-        }
-        foreach net $nets {
-            if {$net ni $paired} { lappend order $net }
-        }
-        set channel_nets($row,$channel) $order
+}
+# Assign the tracks of each channel, top track first
+# Nets on one track share it side by side, and - leaves a track empty. Pair
+# nets take neighbouring tracks in the order xa oa ob xb or inp oa ob inn,
+# so each couples to its mirror's neighbour, and an empty track keeps other
+# nets off them. Where a stub from the row above and one from the row below
+# meet at one place, the upper row's net takes the higher track.
+array set tracks {
+    0 {inp {oa ob} inn}
+    1 {cs - xa oa ob xb - VSS}
+    2 {reset {ob oa} - {oab decided obb state stateb go} {decidedmid gob} VSS}
+    3 {{oa ob stateb gob} - {reset oab state} decided {cmp_clk obb}}
+    4 {{tail reset decided obb state go} {cs oab stateb gob} VDD}
+}
+
+# Place the spines that join a net's tracks, each with the channels it joins
+# oa and ob take two spines each, so that in channels 0, 2 and 3 both fit on
+# one track, left and right of the centre line, with the same neighbours. A
+# pair's spines sit at mirror-image places, and decided runs on the centre
+# line between them.
+array set spine_x {
+    oa {{0.8 {0 1 2}} {-1.7 {1 3}}}
+    ob {{-0.8 {0 1 2}} {1.7 {1 3}}}
+    cs {{-6.0 {1 4}}}
+    VSS {{4.0 {1 2}}}
+    reset {{-4.6 {2 3 4}}}
+    decided {{0.0 {2 3 4}}}
+    oab {{-2.845 {2 3 4}}}
+    obb {{2.845 {2 3 4}}}
+    state {{6.345 {2 3 4}}}
+    stateb {{9.95 {2 3 4}}}
+    gob {{13.2 {2 3 4}}}
+    go {{13.9 {2 4}}}
+}
+
+# Check the tracks against the nets that each channel needs
+for {set channel 0} {$channel < $channel_count} {incr channel} {
+    set listed [lsearch -all -inline -not -exact [concat {*}$tracks($channel)] -]
+    foreach net $members($channel) {
+        if {$net ni $listed} { error "channel $channel has no track for $net" }
+    }
+    foreach net $listed {
+        if {$net ni $members($channel)} { error "channel $channel has a track for $net, which it does not need" }
     }
 }
 
-# Stack the rows and their channels from the top down
+# Stack the channels and rows from the top down
 set cursor 0.0
-for {set row 0} {$row < $row_count} {incr row} {
-    set upper_count [llength $channel_nets($row,upper)]
-    set row_y($row) [expr {$cursor - $pitch * ($upper_count - 1) - $margin - $ring_half($row)}]
-    set index 0
-    foreach net $channel_nets($row,upper) {
-        lappend track_y($row,upper) [expr {$row_y($row) + $ring_half($row) + $margin + $pitch * $index}]
-        incr index
+for {set channel 0} {$channel < $channel_count} {incr channel} {
+    set channel_nets($channel) {}
+    set track_y($channel) {}
+    set y [expr {$cursor + $pitch}]
+    foreach entry $tracks($channel) {
+        set y [expr {$y - $pitch}]
+        if {$entry eq "-"} { continue }
+        foreach net $entry {
+            lappend channel_nets($channel) $net
+            lappend track_y($channel) $y
+        }
     }
-    set index 0
-    foreach net $channel_nets($row,lower) {
-        lappend track_y($row,lower) [expr {$row_y($row) - $ring_half($row) - $margin - $pitch * $index}]
-        incr index
+    if {$channel < $row_count} {
+        set row_y($channel) [expr {$y - $margin - $ring_half($channel)}]
+        set cursor [expr {$row_y($channel) - $ring_half($channel) - $margin}]
     }
-    set cursor [expr {[lindex $track_y($row,lower) end] - $pitch}]
 }
 
 # Place the devices
@@ -213,30 +257,42 @@ flatten nbias_comparator
 load nbias_comparator
 
 # Record where each net meets each channel
-for {set row 0} {$row < $row_count} {incr row} {
-    foreach channel {upper lower} {
-        foreach net $channel_nets($row,$channel) {
-            set taps($row,$channel,$net) {}
-        }
+for {set channel 0} {$channel < $channel_count} {incr channel} {
+    set stubs_from($channel,above) {}
+    set stubs_from($channel,below) {}
+    foreach net $channel_nets($channel) {
+        set taps($channel,$net) {}
     }
 }
 
 # Find a net's track in a channel
-proc track {row channel net} {
+proc track {channel net} {
     global channel_nets track_y
-    return [lindex $track_y($row,$channel) [lsearch $channel_nets($row,$channel) $net]]
+    return [lindex $track_y($channel) [lsearch $channel_nets($channel) $net]]
 }
 
 # Run a metal2 stub from a terminal to its track
-proc stub {row channel net xc yend} {
-    global taps
-    set ytrack [track $row $channel $net]
+proc stub {channel net xc yend} {
+    global taps stubs_from
+    set ytrack [track $channel $net]
     set low [expr {min($ytrack - 0.2, $yend)}]
     set high [expr {max($ytrack + 0.2, $yend)}]
     rect metal2 [expr {$xc - 0.13}] $low [expr {$xc + 0.13}] $high
     rect metal2 [expr {$xc - 0.15}] [expr {$ytrack - 0.2}] [expr {$xc + 0.15}] [expr {$ytrack + 0.2}]
-    cut via2 [expr {$xc - 0.14}] [expr {$ytrack - 0.14}] [expr {$xc + 0.14}] [expr {$ytrack + 0.14}]
-    lappend taps($row,$channel,$net) $xc
+    # Share the via of a stub of the same net close by
+    set shared 0
+    foreach other $taps($channel,$net) {
+        if {abs($other - $xc) < 0.6} {
+            rect metal2 [expr {min($other, $xc) - 0.15}] [expr {$ytrack - 0.2}] [expr {max($other, $xc) + 0.15}] [expr {$ytrack + 0.2}]
+            set shared 1
+        }
+    }
+    if {!$shared} {
+        cut via2 [expr {$xc - 0.14}] [expr {$ytrack - 0.14}] [expr {$xc + 0.14}] [expr {$ytrack + 0.14}]
+    }
+    lappend taps($channel,$net) $xc
+    set side [expr {$yend > $ytrack ? "above" : "below"}]
+    lappend stubs_from($channel,$side) $net $xc
 }
 
 # Connect every terminal to its channel
@@ -254,15 +310,36 @@ for {set row 0} {$row < $row_count} {incr row} {
             set ring_y [expr {$width / 2.0 + 0.87}]
         }
 
-        # Choose the channels of the row's side
+        # Choose the channels of the row's sides
         if {[lindex $turned $row]} {
             set up -1
-            set gate_channel lower
-            set diffusion_channel upper
+            set gate_channel [expr {$row + 1}]
+            set diffusion_channel $row
         } else {
             set up 1
-            set gate_channel upper
-            set diffusion_channel lower
+            set gate_channel $row
+            set diffusion_channel [expr {$row + 1}]
+        }
+
+        # Tie a dummy's gate, diffusions and ring together in metal1
+        set outer [expr {$y0 - $up * ($width / 2.0 - 0.05)}]
+        set band_near [expr {$y0 - $up * ($width / 2.0 + $gate_gap)}]
+        set band_far [expr {$band_near - $up * 0.26}]
+        set ring_far [expr {$y0 - $up * ($ring_y + 0.06)}]
+        if {$name in $dummies} {
+            set xl [expr {$xc - $stripe}]
+            set xr [expr {$xc + $stripe}]
+            rect metal1 [expr {$xl - 0.115}] [expr {min($band_near, $band_far)}] [expr {$xr + 0.115}] [expr {max($band_near, $band_far)}]
+            foreach xs [list $xl $xr] {
+                rect metal1 [expr {$xs - 0.115}] [expr {min($outer, $band_far)}] [expr {$xs + 0.115}] [expr {max($outer, $band_far)}]
+            }
+            rect metal1 [expr {$xl - 0.115}] [expr {min($band_far, $ring_far)}] [expr {$xl + 0.115}] [expr {max($band_far, $ring_far)}]
+            set yt [expr {$y0 - $up * ($ring_y - 0.085)}]
+            cut mcon [expr {$xl - 0.085}] [expr {$yt - 0.085}] [expr {$xl + 0.085}] [expr {$yt + 0.085}]
+            set near [expr {$y0 + $up * ($width / 2.0 + $gate_gap)}]
+            set far [expr {$near + $up * 0.26}]
+            rect metal1 [expr {$xc - 0.16}] [expr {min($near, $far)}] [expr {$xc + 0.16}] [expr {max($near, $far)}]
+            continue
         }
 
         # Source and drain stripes
@@ -270,7 +347,7 @@ for {set row 0} {$row < $row_count} {incr row} {
             set xs [expr {$xc + $side * $stripe}]
             rect metal1 [expr {$xs - 0.13}] [expr {$y0 - 0.16}] [expr {$xs + 0.13}] [expr {$y0 + 0.16}]
             cut via1 [expr {$xs - 0.13}] [expr {$y0 - 0.13}] [expr {$xs + 0.13}] [expr {$y0 + 0.13}]
-            stub $row $diffusion_channel $net $xs [expr {$y0 + $up * 0.16}]
+            stub $diffusion_channel $net $xs [expr {$y0 + $up * 0.16}]
         }
 
         # Gate contact on the gate channel's side
@@ -278,205 +355,185 @@ for {set row 0} {$row < $row_count} {incr row} {
         set far [expr {$near + $up * 0.26}]
         rect metal1 [expr {$xc - 0.16}] [expr {min($near, $far)}] [expr {$xc + 0.16}] [expr {max($near, $far)}]
         cut via1 [expr {$xc - 0.13}] [expr {min($near, $far)}] [expr {$xc + 0.13}] [expr {max($near, $far)}]
-        stub $row $gate_channel $gate $xc [expr {$near - $up * 0.03}]
+        stub $gate_channel $gate $xc [expr {$near - $up * 0.03}]
 
         # Fill out the unused gate contact to the metal1 minimum area
-        set near [expr {$y0 - $up * ($width / 2.0 + $gate_gap)}]
-        set far [expr {$near - $up * 0.26}]
-        rect metal1 [expr {$xc - 0.16}] [expr {min($near, $far)}] [expr {$xc + 0.16}] [expr {max($near, $far)}]
+        rect metal1 [expr {$xc - 0.16}] [expr {min($band_near, $band_far)}] [expr {$xc + 0.16}] [expr {max($band_near, $band_far)}]
 
-        # Body through the outer corner of the guard ring on the diffusion side
+        # Tie the body through the outer corner of the ring on the diffusion side
+        if {$name ni $body_ties} { continue }
         set outward [expr {$xc < 0 ? -1 : 1}]
         set xb [expr {$xc + $outward * ($length / 2.0 + 0.715)}]
         set yb [expr {$y0 - $up * ($ring_y - 0.085)}]
         cut mcon [expr {$xb - 0.085}] [expr {$yb - 0.085}] [expr {$xb + 0.085}] [expr {$yb + 0.085}]
         rect metal1 [expr {$xb - 0.16}] [expr {$yb - 0.16}] [expr {$xb + 0.16}] [expr {$yb + 0.16}]
         cut via1 [expr {$xb - 0.13}] [expr {$yb - 0.13}] [expr {$xb + 0.13}] [expr {$yb + 0.13}]
-        stub $row $diffusion_channel $body $xb [expr {$yb + $up * 0.16}]
+        stub $diffusion_channel $body $xb [expr {$yb + $up * 0.16}]
     }
 }
+
+# Tell whether a pair's two nets share one track in a channel
+proc shared_track {channel net} {
+    global tracks pairs
+    foreach pair $pairs {
+        if {$net ni $pair} { continue }
+        foreach entry $tracks($channel) {
+            if {[lindex $pair 0] in $entry && [lindex $pair 1] in $entry} { return 1 }
+        }
+    }
+    return 0
+}
+
+# Run the xa track of channel 1 1.4 um further out at each end
+# The input pair runs at about 1.2 V of overdrive, so 1 fF of imbalance
+# between xa and xb moves the offset by about 29 mV. The trim leaves -0.36,
+# +0.64 and -0.67 mV at tt, fast and slow (nbias_comparator_offset, extracted).
+set trim(1,xa) 1.4
 
 # Span each track over its taps
 # Each net of a pair spans its own mirror image, so both nets cross the same
-# stubs. The wiring of xa and xb still differs at the fingers and the latch
-# PMOS, so the xb track of the pair row runs 2.25 um further out at each end,
-# which nulls the systematic offset (about 3.5 mV a micron, extracted, tt).
-set trim(1,lower,xb) 2.25
+# stubs, unless the pair shares one track.
 set paired_nets [concat {*}$pairs]
-for {set row 0} {$row < $row_count} {incr row} {
-    foreach channel {upper lower} {
-        foreach net $channel_nets($row,$channel) {
-            if {$net eq "shield"} { continue }
-            set points $taps($row,$channel,$net)
-            set start [expr {[tcl::mathfunc::min {*}$points] - 0.3}]
-            set end [expr {[tcl::mathfunc::max {*}$points] + 0.3}]
-            if {$net in $paired_nets} {
-                set start [expr {min($start, -$end)}]
-                set end [expr {-$start}]
-            }
-            if {[info exists trim($row,$channel,$net)]} {
-                set start [expr {$start - $trim($row,$channel,$net)}]
-                set end [expr {$end + $trim($row,$channel,$net)}]
-            }
-            set span($row,$channel,$net) [list $start $end]
-        }
-    }
-}
-
-# Join the tracks of a net with a metal4 spine
-# Spines of a pair sit at mirror-image places, and the VSS spine runs on the
-# centre line, where it also ties every shield. Spines keep 0.7 um apart
-# where they overlap.
-set spines {}
-proc spine_free {x low high} {
-    global spines
-    foreach spine $spines {
-        lassign $spine other other_low other_high
-        if {abs($x - $other) < 0.7 && $low < $other_high + 0.4 && $high > $other_low - 0.4} {
-            return 0
-        }
-    }
-    return 1
-}
-proc net_tracks {net} {
-    global row_count channel_nets
-    set found {}
-    for {set row 0} {$row < $row_count} {incr row} {
-        foreach channel {upper lower} {
-            if {$net in $channel_nets($row,$channel)} {
-                lappend found [list $row $channel $net]
-            }
-            if {$net eq "VSS" && "shield" in $channel_nets($row,$channel)} {
-                lappend found [list $row $channel shield]
-            }
-        }
-    }
-    return $found
-}
-proc track_range {found} {
-    global channel_nets track_y
-    set ys {}
-    foreach entry $found {
-        lassign $entry row channel net
-        if {$net eq "shield"} {
-            foreach name $channel_nets($row,$channel) y $track_y($row,$channel) {
-                if {$name eq "shield"} { lappend ys $y }
-            }
-        } else {
-            lappend ys [track $row $channel $net]
-        }
-    }
-    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $ys]
-}
-proc middle {net} {
-    global span
-    set sum 0.0
-    set count 0
-    foreach key [array names span "*,$net"] {
-        lassign $span($key) start end
-        set sum [expr {$sum + ($start + $end) / 2}]
-        incr count
-    }
-    return [expr {$sum / $count}]
-}
-
-puts "nbias_comparator: joining the channels"
-lassign [track_range [net_tracks VSS]] low high vss_ys
-if {[llength $vss_ys] > 1} {
-    lappend spines [list 0.0 $low $high]
-    set join_x(VSS) 0.0
-}
-foreach pair $pairs {
-    lassign $pair first second
-    set found [net_tracks $first]
-    if {[llength $found] < 2} { continue }
-    lassign [track_range $found] low high
-    lassign [track_range [net_tracks $second]] low2 high2
-    set low [expr {min($low, $low2)}]
-    set high [expr {max($high, $high2)}]
-    set base [expr {round(abs([middle $first]) / 0.05) * 0.05}]
-    set base [expr {max($base, 0.7)}]
-    for {set step 0} {$step < 200} {incr step} {
-        set x [expr {$base + 0.35 * $step}]
-        if {[spine_free $x $low $high] && [spine_free [expr {-$x}] $low $high]} { break }
-    }
-    if {[middle $first] > 0} { set x [expr {-$x}] }
-    lappend spines [list $x $low $high] [list [expr {-$x}] $low $high]
-    set join_x($first) $x
-    set join_x($second) [expr {-$x}]
-}
-set all_nets {}
-for {set row 0} {$row < $row_count} {incr row} {
-    lappend all_nets {*}$channel_nets($row,upper) {*}$channel_nets($row,lower)
-}
-foreach net $all_nets {
-    if {$net eq "shield" || [info exists join_x($net)]} { continue }
-    set found [net_tracks $net]
-    if {[llength $found] < 2} {
-        set join_x($net) ""
-        continue
-    }
-    lassign [track_range $found] low high
-    set base [expr {round([middle $net] / 0.05) * 0.05}]
-    for {set step 0} {$step < 400} {incr step} {
-        set x [expr {$base + 0.35 * (($step + 1) / 2) * ($step % 2 ? 1 : -1)}]
-        if {[spine_free $x $low $high]} { break }
-    }
-    lappend spines [list $x $low $high]
-    set join_x($net) $x
-}
-
-# Draw the spines and widen the tracks to reach them
-foreach net [array names join_x] {
-    set x $join_x($net)
-    if {$x eq ""} { continue }
-    set found [net_tracks $net]
-    lassign [track_range $found] low high ys
-    rect metal4 [expr {$x - 0.17}] [expr {$low - 0.17}] [expr {$x + 0.17}] [expr {$high + 0.17}]
-    foreach y $ys {
-        cut via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    }
-    foreach entry $found {
-        lassign $entry row channel name
-        if {$name eq "shield"} { continue }
-        lassign $span($row,$channel,$name) start end
-        set start [expr {min($start, $x - 0.3)}]
-        set end [expr {max($end, $x + 0.3)}]
-        if {$name in $paired_nets} {
+for {set channel 0} {$channel < $channel_count} {incr channel} {
+    foreach net $channel_nets($channel) {
+        set points $taps($channel,$net)
+        set start [expr {[tcl::mathfunc::min {*}$points] - 0.36}]
+        set end [expr {[tcl::mathfunc::max {*}$points] + 0.36}]
+        if {$net in $paired_nets && ![shared_track $channel $net]} {
             set start [expr {min($start, -$end)}]
             set end [expr {-$start}]
         }
-        set span($row,$channel,$name) [list $start $end]
+        if {[info exists trim($channel,$net)]} {
+            set start [expr {$start - $trim($channel,$net)}]
+            set end [expr {$end + $trim($channel,$net)}]
+        }
+        set span($channel,$net) [list $start $end]
     }
 }
+
+# Find the channels of a net, and the height its spine spans
+proc net_channels {net} {
+    global channel_count channel_nets
+    set found {}
+    for {set channel 0} {$channel < $channel_count} {incr channel} {
+        if {$net in $channel_nets($channel)} { lappend found $channel }
+    }
+    return $found
+}
+proc track_range {net} {
+    set ys {}
+    foreach channel [net_channels $net] {
+        lappend ys [track $channel $net]
+    }
+    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $ys]
+}
+
+# Join the tracks of a net with metal4 spines
+set all_nets {}
+for {set channel 0} {$channel < $channel_count} {incr channel} {
+    foreach net $channel_nets($channel) {
+        if {$net ni $all_nets} { lappend all_nets $net }
+    }
+}
+array set partner {}
+foreach pair $pairs {
+    lassign $pair first second
+    set partner($first) $second
+    set partner($second) $first
+}
+foreach net $all_nets {
+    set joined {}
+    if {[info exists spine_x($net)]} {
+        foreach spine $spine_x($net) {
+            lappend joined {*}[lindex $spine 1]
+        }
+    }
+    foreach channel [net_channels $net] {
+        if {[llength [net_channels $net]] > 1 && $channel ni $joined} {
+            error "net $net has no spine to channel $channel"
+        }
+    }
+}
+
+# Draw the spines and widen the tracks to reach them
+# Both spines of a pair span the same height.
+foreach net [array names spine_x] {
+    foreach spine $spine_x($net) {
+        lassign $spine x channels
+        set ys {}
+        set reach {}
+        foreach channel $channels {
+            lappend ys [track $channel $net]
+            lappend reach [track $channel $net]
+            if {[info exists partner($net)]} {
+                lappend reach [track $channel $partner($net)]
+            }
+        }
+        set low [tcl::mathfunc::min {*}$reach]
+        set high [tcl::mathfunc::max {*}$reach]
+        rect metal4 [expr {$x - 0.17}] [expr {$low - 0.17}] [expr {$x + 0.17}] [expr {$high + 0.17}]
+        foreach y $ys {
+            cut via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        }
+        foreach channel $channels {
+            lassign $span($channel,$net) start end
+            set start [expr {min($start, $x - 0.36)}]
+            set end [expr {max($end, $x + 0.36)}]
+            if {$net in $paired_nets && ![shared_track $channel $net]} {
+                set start [expr {min($start, -$end)}]
+                set end [expr {-$start}]
+            }
+            set span($channel,$net) [list $start $end]
+        }
+    }
+}
+
+# Check that nets sharing a track keep apart
+set faults 0
+for {set channel 0} {$channel < $channel_count} {incr channel} {
+    foreach entry $tracks($channel) {
+        if {$entry eq "-"} { continue }
+        foreach first $entry {
+            foreach second $entry {
+                if {$first eq $second} { continue }
+                lassign $span($channel,$first) start end
+                lassign $span($channel,$second) other_start other_end
+                if {$start < $other_end + 0.4 && $other_start < $end + 0.4} {
+                    puts "nbias_comparator: channel $channel: $first and $second overlap on one track"
+                    incr faults
+                }
+            }
+        }
+    }
+}
+
+# Check that no two stubs of other nets cross
+# A stub from the row above runs down to its track, one from the row below up to its own.
+for {set channel 0} {$channel < $channel_count} {incr channel} {
+    foreach {top_net top_x} $stubs_from($channel,above) {
+        foreach {bottom_net bottom_x} $stubs_from($channel,below) {
+            if {$top_net eq $bottom_net || abs($top_x - $bottom_x) >= 0.45} { continue }
+            if {[track $channel $top_net] <= [track $channel $bottom_net]} {
+                puts "nbias_comparator: channel $channel: stubs of $top_net and $bottom_net cross at x = $top_x"
+                incr faults
+            }
+        }
+    }
+}
+if {$faults > 0} { error "nbias_comparator: $faults routing faults" }
 
 # Draw the tracks
 puts "nbias_comparator: drawing the tracks"
 set labelled {}
-for {set row 0} {$row < $row_count} {incr row} {
-    foreach channel {upper lower} {
-        set shield_start 0.0
-        set shield_end 0.0
-        foreach net $channel_nets($row,$channel) {
-            if {$net in $paired_nets} {
-                lassign $span($row,$channel,$net) start end
-                set shield_start [expr {min($shield_start, $start)}]
-                set shield_end [expr {max($shield_end, $end)}]
-            }
-        }
-        foreach net $channel_nets($row,$channel) y $track_y($row,$channel) {
-            if {$net eq "shield"} {
-                rect metal3 $shield_start [expr {$y - 0.17}] $shield_end [expr {$y + 0.17}]
-                continue
-            }
-            lassign $span($row,$channel,$net) start end
-            rect metal3 $start [expr {$y - 0.17}] $end [expr {$y + 0.17}]
-            if {$net in $ports && $net ni $labelled} {
-                box [internal $start] [internal [expr {$y - 0.17}]] [internal [expr {$start + 0.6}]] [internal [expr {$y + 0.17}]]
-                label $net c metal3
-                port make
-                lappend labelled $net
-            }
+for {set channel 0} {$channel < $channel_count} {incr channel} {
+    foreach net $channel_nets($channel) y $track_y($channel) {
+        lassign $span($channel,$net) start end
+        rect metal3 $start [expr {$y - 0.17}] $end [expr {$y + 0.17}]
+        if {$net in $ports && $net ni $labelled} {
+            box [internal $start] [internal [expr {$y - 0.17}]] [internal [expr {$start + 0.6}]] [internal [expr {$y + 0.17}]]
+            label $net c metal3
+            port make
+            lappend labelled $net
         }
     }
 }

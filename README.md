@@ -47,9 +47,11 @@ that CI makes, at the worst of the three corners (tt: 1.8 V, 27 C; slow: ss,
 resistance, high capacitance). In the whole-generator benches the pump core is
 simulated from its extracted layout (capacitance only, with its deep n-well
 diodes beside it) and every other block from its schematic, the sequencer in
-d_cosim. The comparator is drawn and extracted too, but its extracted netlist
-draws about 5.3 uA at tt, so the whole generator still simulates its schematic,
-and its own row is judged on the extracted layout in its own configuration.
+d_cosim. The comparator is drawn and extracted too, and its own row is judged
+on the extracted layout in its own configuration. The whole generator still
+simulates the comparator's schematic: with the extracted comparator the no-load
+stretch row rises to 2.88 uA, and the power-down breakdown by block does not
+close (see `doc/design_notes.rst`).
 
 | Figure | Run and bench | Limit | Result | Worst corner | From |
 |---|---|---|---|---|---|
@@ -64,7 +66,7 @@ and its own row is judged on the extracted layout in its own configuration.
 | Supply current in power-down | nbias, powerdown | 50 nA | 0.52 nA | tt | pump extracted, rest schematic |
 | Least margin to a device rating | nbias, stress | 0 mV | -1.0 mV at fast (unmet, listed); +45 mV at tt, +53 mV at slow | fast | pump extracted, rest schematic |
 | Comparator, 1 mV at 0 V, in the generator | nbias, comparator | 20 ns | 7.74 ns | slow | schematic |
-| Comparator, 1 mV at 0 V, alone | nbias_comparator, resolve | 20 ns | 19.52 ns | slow | extracted |
+| Comparator, 1 mV at 0 V, alone | nbias_comparator, resolve | 20 ns | 14.70 ns | slow | extracted |
 | Pump charge per transfer into -1.0 V | nbias_pump, transfer | 0.66 to 2.4 pC | 0.739 to 1.481 pC | slow | extracted |
 | Pump phase dead time, both CLK edges | nbias, nbias_clkgen_timing | 0.4 ns | 0.72 ns | fast | pump extracted, clock generator schematic |
 | Power-down current, stretch | nbias, powerdown | 300 nA | 47.7 nA | fast | pump extracted, rest schematic |
@@ -98,7 +100,7 @@ GDS.
 | Block | Size | Contents |
 |---|---|---|
 | nbias_pump | 106.5 x 61.4 um | two 27 x 27 um MIM flying capacitors and the two switch halves mirrored about the centre; the output switches in one deep n-well with a guard ring, p-well on VNEG and deep n-well on VDD |
-| nbias_comparator | 2332 um2 | three mirrored rows; the input pair as dummy A B B A dummy, the latch symmetric, VSS shields around the pair nets |
+| nbias_comparator | 27.0 x 32.6 um | four rows mirrored about the centre: the input pair as dummy A B B A dummy with the latch PMOS, the latch NMOS with the reset switches, and two rows of logic; neighbouring rows share their wiring channel, and oa and ob share one track wherever they can |
 
 ![Pump core layout](doc/nbias_pump_layout.png)
 
