@@ -182,7 +182,8 @@ Comparator SR latch overstressed its stack node
    output inverter. A standard set PMOS leaked 239 nA in power-down at fast,
    and a 0.5 um keeper stopped the latch from setting at slow. A weak keeper
    PMOS of L = 2 um let the set edge kick the high node above VDD, which the
-   short hvt keeper holds.
+   short hvt keeper holds. The keeper NMOS is now 0.42/1 um (see "Keeper of
+   the comparator's latch kicked below ground").
 
 Comparator input pair overstressed by a kick on xa
    Cause: when the tail recharges the common source after reset, the

@@ -56,24 +56,24 @@ close (see `doc/design_notes.rst`).
 | Figure | Run and bench | Limit | Result | Worst corner | From |
 |---|---|---|---|---|---|
 | Mean output in regulation, 1 uA | nbias, regulate | -1.000 V +/- 60 mV | -0.991 V at tt; -0.987 to -0.995 V over corners | slow | pump extracted, rest schematic |
-| Mean output, ten mismatch seeds | nbias, regulate | -1.000 V +/- 60 mV | -0.983 to -0.997 V | tt, seed 1 | pump extracted, rest schematic |
-| Output ripple, 1 uA | nbias, regulate | 60 mV | 33.7 mV | fast | pump extracted, rest schematic |
-| Supply current regulating, 1 uA | nbias, regulate | 6.5 uA | 3.10 uA | tt | pump extracted, rest schematic |
+| Mean output, ten mismatch seeds | nbias, regulate | -1.000 V +/- 60 mV | -0.982 to -1.001 V | tt, sample 9 | pump extracted, rest schematic |
+| Output ripple, 1 uA | nbias, regulate | 60 mV | 32.5 mV | fast | pump extracted, rest schematic |
+| Supply current regulating, 1 uA | nbias, regulate | 6.5 uA | 3.09 uA | tt | pump extracted, rest schematic |
 | Wake-up into -1.000 V +/- 60 mV, 1 uA | nbias, wakeup | 8 us | 6.65 us | slow | pump extracted, rest schematic |
 | Wake-up with the threshold moved +36 mV | nbias, wakeup | 8 us | 4.14 us | tt | pump extracted, rest schematic |
 | Release to within 50 mV of ground | nbias, release | 2 us | 0.79 us | fast | pump extracted, rest schematic |
 | Output during the supply ramp | nbias, poweron | 50 mV | 4.4 mV | slow | pump extracted, rest schematic |
-| Supply current in power-down | nbias, powerdown | 50 nA | 0.52 nA | tt | pump extracted, rest schematic |
-| Least margin to a device rating | nbias, stress | 0 mV | -1.0 mV at fast (unmet, listed); +45 mV at tt, +53 mV at slow | fast | pump extracted, rest schematic |
-| Comparator, 1 mV at 0 V, in the generator | nbias, comparator | 20 ns | 7.74 ns | slow | schematic |
+| Supply current in power-down | nbias, powerdown | 50 nA | 0.29 nA | tt | pump extracted, rest schematic |
+| Least margin to a device rating | nbias, stress | 0 mV | -0.96 mV at fast (unmet, listed); +45 mV at tt, +50 mV at slow | fast | pump extracted, rest schematic |
+| Comparator, 1 mV at 0 V, in the generator | nbias, comparator | 20 ns | 7.72 ns | slow | schematic |
 | Comparator, 1 mV at 0 V, alone | nbias_comparator, resolve | 20 ns | 14.70 ns | slow | extracted |
 | Pump charge per transfer into -1.0 V | nbias_pump, transfer | 0.66 to 2.4 pC | 0.739 to 1.481 pC | slow | extracted |
 | Pump phase dead time, both CLK edges | nbias, nbias_clkgen_timing | 0.4 ns | 0.72 ns | fast | pump extracted, clock generator schematic |
-| Power-down current, stretch | nbias, powerdown | 300 nA | 47.7 nA | fast | pump extracted, rest schematic |
+| Power-down current, stretch | nbias, powerdown | 300 nA | 55.5 nA | fast | pump extracted, rest schematic |
 | Regulating current with no load, stretch | nbias, noload | 2 uA | 1.81 uA | tt | pump extracted, rest schematic |
 
 `powerdown` also prints the current of each block. At the fast corner the
-comparator takes 42.1 nA of the 47.7 nA and the clock generator 5.2 nA.
+comparator takes 49.9 nA of the 55.5 nA and the clock generator 5.2 nA.
 
 The overstress row misses at the fast corner by about 1 mV: there the supply
 equals the 1.98 V rating of the thin-oxide devices, and rail nodes held about
