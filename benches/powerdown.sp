@@ -7,12 +7,12 @@ Nbias power-down bench
 vrst reset_source 0 pwl(0 0 150n 0 151n {vdd})
 ven enable_source 0 0
 
-* Save every device current for the breakdown by block
+* Save every node voltage and device current for the breakdown by block
 .options savecurrents
 
 .control
 set num_threads=1
-save v(vneg) v(clk) v(en) v(vdd) i(vdd) alli
+save all alli
 tran 1n 4u
 write powerdown.raw
 .endc

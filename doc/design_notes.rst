@@ -248,25 +248,47 @@ Keeper of the comparator's latch kicked below ground
    the least margin at fast went from -6.3 mV to -1.64 mV; with its
    schematic the generator gives -0.96 mV there, as before.
 
-Extracted comparator in the whole generator (open)
-   With the comparator's layout key added to ``signoff/nbias.toml``, one
-   ``signoff sim`` run each gave: ``regulate`` at tt -0.991 V, 25.9 mV of
-   ripple and 4.21 uA; ``wakeup`` at slow 6.65 us; ``comparator`` at slow
-   14.69 ns; ``stress`` +173 mV at tt, +281 mV at slow and -1.64 mV at
-   fast. Two rows do not hold:
+Power-down breakdown did not close on the extracted comparator
+   Cause: with the extracted comparator, ``powerdown`` at fast stopped on
+   the closure check of its breakdown by block (shares of 108 nA against
+   124 nA from the supply). Summing the saved terminal currents at the
+   comparator's nodes left up to 27 nA at cs, decided, xa and xb. ngspice
+   saves the drain current of a device that conducts from source to drain
+   with the sign of the other direction (checked on single kit devices),
+   and the extractor names drain and source in the order it finds them, so
+   such devices are common in an extracted netlist.
+   Fix: ``nbias/supply.py`` takes the direction of each device from its
+   node voltages at every point, and ``powerdown`` saves every node
+   voltage. The test case ``xheader`` of ``tests/cases/supply_deck.sp``
+   holds such a device. The shares now close within 0.7 nA.
 
-   - ``noload`` at tt gives 2.88 uA against the 2 uA stretch row (1.81 uA
-     with the schematic), since the 118 fF of wiring switch every cycle.
-   - ``powerdown`` at fast gives 124 nA from the supply, but its breakdown
-     by block stops on its closure check: the shares add up to 108 nA.
-     Summing the saved terminal currents at the comparator's own nodes
-     leaves up to 27 nA at cs, decided, xa and xb, where the extracted
-     devices list drain and source in the reverse of the schematic's
-     order. Why the saved currents of those devices do not add up is not
-     found yet.
+Power-down current set by the comparator's last decision
+   Cause: the comparator's latch holds its last decision in power-down.
+   With go high, its output PMOS drove 75 nA at fast through the clock
+   generator's off transmission gate (MB2N, 0.42/0.15 um) into pump_go,
+   which MB3N holds low: 124 nA in all against 56 nA with go low.
+   Fix: MB2N of L = 0.5 um. With go high the generator draws 56.6 nA at
+   fast, and the dead times and the handover lag did not move
+   (``nbias_clkgen_timing`` at fast and slow).
 
-   So the whole generator still simulates the comparator's schematic, and
-   the item stays in ``signoff/pending``.
+Regulating current with no load over the stretch row (open)
+   Cause: every node of the comparator switches once a cycle at 10 MHz,
+   so each fF of its wiring costs about 18 nA. The schematic meets the
+   2 uA stretch row at 1.81 uA, of which the comparator itself takes about
+   1.4 uA, most of it the channel charge of its 8 um2 input devices; that
+   leaves about 10 fF for the wiring.
+   Attempts, each with ``noload`` at tt on the extracted comparator:
+
+   1. The first layout, 247 fF: 5.3 uA in the comparator's own bench, so
+      about 5.5 uA here (not run in ``noload``).
+   2. The same layout without the VSS shields, 189 fF (not run in
+      ``noload``: its systematic offset passed 1 mV, and the resolve bench
+      stuck at one decision).
+   3. The redrawn layout, 118 fF: 2.88 uA.
+
+   The row stays unmet and listed, with 2.88 uA as its best figure. Meeting
+   it needs a comparator that spends less charge per decision at the same
+   offset, which the present StrongARM does not.
 
 Comparator resolve bench gave negative delays
    Cause: the ratioed latch starts in no defined state, so the first
@@ -412,10 +434,12 @@ Overstress at the fast corner (open)
    4. An isolating inverter ahead of go and keepers of 0.42 / 1 um in the
       comparator's latch (see "Keeper of the comparator's latch kicked below
       ground"): -0.96 mV with the comparator's schematic, -1.64 mV with its
-      extracted layout.
+      extracted layout, where oab is held 1.6 mV above VDD while oa rises
+      slowly from a small input.
 
-   The row stays unmet at fast with its best figure and is listed in
-   ``signoff/pending``. It is met at tt and slow.
+   The row stays unmet at fast, -1.64 mV with both drawn blocks
+   extracted, and is listed in ``signoff/pending``. It is met at tt and
+   slow.
 
 Longer runs
 -----------

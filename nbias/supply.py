@@ -1,5 +1,7 @@
 """Supply current by block"""
 
+import numpy as np
+
 from nbias import measure, rawfile
 
 MOS_TERMINALS = "dgsb"
@@ -10,16 +12,30 @@ CLOSURE_A = 5e-9
 CLOSURE_SHARE = 0.05
 
 
-def terminal_currents(vectors, path, model):
+def node_voltage(vectors, node, length):
+    if node == "0":
+        return np.zeros(length)
+    return rawfile.vector(vectors, f"v({node})")
+
+
+def terminal_currents(vectors, path, model, nodes):
     """Currents into the four terminals of one kit MOS device.
 
     ngspice saves a PMOS's terminal currents with the opposite sign to an NMOS's, and no
     source current for the kit's BSIM4 devices (it reads zero), so the source current
-    comes from the other three.
+    comes from the other three. It also saves the drain current of a device that conducts
+    from source to drain with the sign of the other direction. An extracted netlist names
+    drain and source in the order the extractor finds them, so the direction comes from
+    the node voltages at each point.
     """
     element = f"@m.{path}.m{model}"
     sign = -1.0 if "pfet" in model else 1.0
     currents = {terminal: sign * rawfile.vector(vectors, f"i({element}[i{terminal}])") for terminal in "dgb"}
+    length = len(currents["d"])
+    drain = node_voltage(vectors, nodes[0], length)
+    source = node_voltage(vectors, nodes[2], length)
+    reversed_mode = drain < source if sign > 0 else drain > source
+    currents["d"] = np.where(reversed_mode, -currents["d"], currents["d"])
     currents["s"] = -(currents["d"] + currents["g"] + currents["b"])
     return currents
 
@@ -36,7 +52,7 @@ def shares(vectors, devices, supply, scope, start, stop, total):
         if not path.startswith(scope) or "fet" not in model or supply not in nodes:
             continue
         block = path[len(scope):].split(".")[0]
-        currents = terminal_currents(vectors, path, model)
+        currents = terminal_currents(vectors, path, model, nodes)
         into = sum(currents[terminal] for terminal, node in zip(MOS_TERMINALS, nodes) if node == supply)
         drawn[block] = drawn.get(block, 0.0) + measure.time_mean(time, into, start, stop)
     if not drawn:
