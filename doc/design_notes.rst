@@ -216,9 +216,9 @@ Extracted comparator draws three times its schematic current
    spans allow, the dummies tied to their own ring in metal1, one body tie
    for each run of rings, and the tail switches in the logic row's well.
    The script checks that no two nets on a track overlap and that no two
-   stubs of other nets cross. The wiring is 118 fF and the area 879 um2
-   (27.0 x 32.6 um); the comparator draws 3.14 uA at tt and resolves in
-   14.70 ns at slow (``signoff run signoff/nbias_comparator.toml``).
+   stubs of other nets cross. The wiring is 118 fF and the area 917 um2
+   (27.0 x 34.0 um); the comparator draws 3.15 uA at tt and resolves in
+   14.16 ns at slow (``signoff run signoff/nbias_comparator.toml``).
 
 Systematic offset of the redrawn comparator
    Cause: the input pair runs at about 1.2 V of overdrive, so each fF of
@@ -229,11 +229,28 @@ Systematic offset of the redrawn comparator
    that nulled tt still left +1.42 mV at fast, more than the 1 mV of the
    resolve bench, because oab coupled to ob and not to oa.
    Fix: oa and ob share one track, left and right of the centre line, in
-   three of the four channels they cross, with two spines each; empty
-   tracks keep the common source and VSS off xa and xb; xa runs 1.4 um
-   further out at each end. The offset is -0.36, +0.64 and -0.67 mV at tt,
+   three of the four channels they cross, with two spines each; two empty
+   tracks keep the common source and VSS off xa and xb; xa runs 0.8 um
+   further out at each end. The offset is -0.11, +0.25 and -0.08 mV at tt,
    fast and slow (no mismatch, extracted), against 0.01 mV on the
-   schematic.
+   schematic. With one empty track it was -0.36, +0.64 and -0.67 mV.
+
+First decision of the extracted comparator (open)
+   Cause: started from its DC operating point, the extracted comparator
+   needs 1.25 to 1.5 mV for its first decision at tt, and every later one
+   goes the right way at 1 mV (``nbias_comparator_resolve``, extracted;
+   the bench expects all four right, and misses at tt and at four
+   crossings). The common source starts the first evaluation at 0.67 V
+   instead of 0.99 V, and the remaining imbalances then weigh differently:
+   making all mirror capacitances equal gives a right first decision. The
+   largest left is 0.36 fF more between oa and xb than between ob and xa:
+   in the A B B A order the xb drains' stubs cross the oa and ob tracks,
+   and the xa drains' do not.
+   Fix: none yet; in the generator the first decision after bias_en comes
+   far from the threshold, but the block bench's miss is listed. A cross-
+   coupled quad of the input pair, whose xa and xb wiring can be mirror
+   images, is the next step.
+
 
 Keeper of the comparator's latch kicked below ground
    Cause: with the extracted comparator in ``stress`` at fast, stateb was
@@ -448,7 +465,9 @@ These runs stay outside CI. Each is a make target, and its log lands in
 ``build/runs``. The first seven rows were run on the first cut, every block
 a schematic, and were not run again after the changes recorded above, so
 their figures are those of the first cut. The rows from ``make crossings``
-on were run on the present design with the pump extracted.
+on were run on the present design with the pump and the comparator
+extracted, except ``make comparator-offset``, which runs the comparator's
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -489,17 +508,20 @@ on were run on the present design with the pump extracted.
        intended.
    * - ``make crossings``
      - ``stress``, ``wakeup`` and the shortest bench of each block at five
-       crossings of the ranges, with the pump extracted (see the table
-       below)
-     - Every block works at every crossing. ``stress`` misses by -2.6 mV
-       at fast_cold_high and -3.1 mV at ff_passives_slow, the same rail
-       items as at the fast corner (worst: a pump driver NMOS). Listed
-       under the overstress row. The pump's first handovers forward-bias
-       the output switch by 418 to 749 mV, listed as
+       crossings of the ranges, with the pump and the comparator extracted
+       (see the table below)
+     - Every block works at every crossing, but the extracted comparator
+       misses the first of its four decisions at 1 mV in
+       ``nbias_comparator_resolve`` at four crossings and at tt, and makes
+       every later one (see "First decision of the extracted comparator";
+       listed). ``stress`` misses by -2.8 mV at fast_cold_high and -3.4 mV
+       at ff_passives_slow, rail items as at the fast corner. Listed under
+       the overstress row. The pump's first handovers forward-bias the
+       output switch by 419 to 750 mV, listed as
        review:pump_forward_bias.
    * - ``make stress-fast-cold``
      - ``stress`` at ff, 1.98 V, -40 C with slow passives (F1)
-     - Part of ``make crossings``: -3.1 mV held, -310 mV raw, against
+     - Part of ``make crossings``: -3.4 mV held, -162 mV raw, against
        -343 mV held before the clock generator's own gates. Failed, listed.
    * - ``make comparator-offset``
      - ``nbias_comparator_offset`` at tt over ten seeds (F3)
@@ -507,8 +529,8 @@ on were run on the present design with the pump extracted.
    * - ``make wakeup-fast-mismatch``
      - ``wakeup`` at the fast corner over ten fixed seeds (R3), present
        design
-     - Wake-up 3.096 to 3.103 us. Lowest output after settling -1.031 to
-       -1.008 V, so every trough stays within 60 mV. Met.
+     - Wake-up 3.096 to 3.103 us. Lowest output after settling -1.036 to
+       -1.006 V, so every trough stays within 60 mV. Met.
 
 Crossings
 ---------
@@ -517,8 +539,8 @@ Crossings
 slow_cold (ss, 1.62 V, -40 C), fast_hot_low (ff, 1.62 V, 105 C),
 fast_cold_high (ff, 1.98 V, -40 C), ss_passives_fast (ss, 1.62 V, -40 C,
 low resistance, high capacitance) and ff_passives_slow (ff, 1.98 V, -40 C,
-high resistance, low capacitance). The pump is extracted and every other
-block is its schematic.
+high resistance, low capacitance). The pump and the comparator are extracted
+and every other block is its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -531,16 +553,16 @@ block is its schematic.
      - ss_passives_fast
      - ff_passives_slow
    * - ``stress`` least margin, held (mV)
-     - +56.1
-     - +195.1
-     - -2.6
-     - +65.4
-     - -3.1
+     - +279.7
+     - +304.6
+     - -2.8
+     - +280.9
+     - -3.4
    * - ``stress`` largest forward bias, held (mV)
      - 748
-     - 517
+     - 516
      - 423
-     - 749
+     - 750
      - 419
    * - ``wakeup`` time (us), limit 8
      - 6.05
@@ -573,11 +595,11 @@ block is its schematic.
      - 4.73
      - 3.26
    * - ``nbias_comparator_resolve`` at 1 mV (ns)
-     - 8.85
-     - 4.33
-     - 3.05
-     - 8.85
-     - 3.05
+     - first decision missed
+     - 6.88
+     - first decision missed
+     - first decision missed
+     - first decision missed
    * - ``nbias_divider_step`` DC ratio
      - 0.5034
      - 0.5034

@@ -146,7 +146,7 @@ for {set row 0} {$row < $row_count} {incr row} {
 # meet at one place, the upper row's net takes the higher track.
 array set tracks {
     0 {inp {oa ob} inn}
-    1 {cs - xa oa ob xb - VSS}
+    1 {cs - - xa oa ob xb - - VSS}
     2 {reset {ob oa} - {oab decided obb state stateb go} {decidedmid gob} VSS}
     3 {{oa ob stateb gob} - {reset oab state} decided {cmp_clk obb}}
     4 {{tail reset decided obb state go} {cs oab stateb gob} VDD}
@@ -384,11 +384,11 @@ proc shared_track {channel net} {
     return 0
 }
 
-# Run the xa track of channel 1 1.4 um further out at each end
+# Run the xa track of channel 1 0.8 um further out at each end
 # The input pair runs at about 1.2 V of overdrive, so 1 fF of imbalance
-# between xa and xb moves the offset by about 29 mV. The trim leaves -0.36,
-# +0.64 and -0.67 mV at tt, fast and slow (nbias_comparator_offset, extracted).
-set trim(1,xa) 1.4
+# between xa and xb moves the offset by about 29 mV. The trim leaves -0.11,
+# +0.25 and -0.08 mV at tt, fast and slow (nbias_comparator_offset, extracted).
+set trim(1,xa) 0.8
 
 # Span each track over its taps
 # Each net of a pair spans its own mirror image, so both nets cross the same

@@ -66,7 +66,7 @@ close (see `doc/design_notes.rst`).
 | Supply current in power-down | nbias, powerdown | 50 nA | 0.29 nA | tt | pump extracted, rest schematic |
 | Least margin to a device rating | nbias, stress | 0 mV | -0.96 mV at fast (unmet, listed); +45 mV at tt, +50 mV at slow | fast | pump extracted, rest schematic |
 | Comparator, 1 mV at 0 V, in the generator | nbias, comparator | 20 ns | 7.72 ns | slow | schematic |
-| Comparator, 1 mV at 0 V, alone | nbias_comparator, resolve | 20 ns | 14.70 ns | slow | extracted |
+| Comparator, 1 mV at 0 V, alone | nbias_comparator, resolve | 20 ns | 14.16 ns | slow | extracted |
 | Pump charge per transfer into -1.0 V | nbias_pump, transfer | 0.66 to 2.4 pC | 0.739 to 1.481 pC | slow | extracted |
 | Pump phase dead time, both CLK edges | nbias, nbias_clkgen_timing | 0.4 ns | 0.72 ns | fast | pump extracted, clock generator schematic |
 | Power-down current, stretch | nbias, powerdown | 300 nA | 55.5 nA | fast | pump extracted, rest schematic |
@@ -100,7 +100,7 @@ GDS.
 | Block | Size | Contents |
 |---|---|---|
 | nbias_pump | 106.5 x 61.4 um | two 27 x 27 um MIM flying capacitors and the two switch halves mirrored about the centre; the output switches in one deep n-well with a guard ring, p-well on VNEG and deep n-well on VDD |
-| nbias_comparator | 27.0 x 32.6 um | four rows mirrored about the centre: the input pair as dummy A B B A dummy with the latch PMOS, the latch NMOS with the reset switches, and two rows of logic; neighbouring rows share their wiring channel, and oa and ob share one track wherever they can |
+| nbias_comparator | 27.0 x 34.0 um | four rows mirrored about the centre: the input pair as dummy A B B A dummy with the latch PMOS, the latch NMOS with the reset switches, and two rows of logic; neighbouring rows share their wiring channel, and oa and ob share one track wherever they can |
 
 ![Pump core layout](doc/nbias_pump_layout.png)
 
