@@ -280,13 +280,16 @@ Power-down breakdown did not close on the extracted comparator
    holds such a device. The shares now close within 0.7 nA.
 
 Power-down current set by the comparator's last decision
-   Cause: the comparator's latch holds its last decision in power-down.
-   With go high, its output PMOS drove 75 nA at fast through the clock
-   generator's off transmission gate (MB2N, 0.42/0.15 um) into pump_go,
-   which MB3N holds low: 124 nA in all against 56 nA with go low.
-   Fix: MB2N of L = 0.5 um. With go high the generator draws 56.6 nA at
-   fast, and the dead times and the handover lag did not move
-   (``nbias_clkgen_timing`` at fast and slow).
+   Cause: the comparator's latch holds its last decision in power-down,
+   and with go low the output inverter's standard-threshold 0.84 um PMOS
+   leaked 75 nA at fast (124 nA in all, against 56 nA with go high, where
+   the isolating inverter's PMOS leaked 8 nA instead). The breakdown by
+   block showed it once it read reversed devices right. A first guess, the
+   clock generator's transmission gate on go, was tried with L = 0.5 um
+   and carried no current, so it was undone.
+   Fix: hvt PMOS in both inverters ahead of go. The generator draws
+   48.9 nA at fast with go low, of which the comparator takes 43.3 nA
+   (its tail switch 27 nA, the decision PMOS 16 nA), and 0.28 nA at tt.
 
 Regulating current with no load over the stretch row (open)
    Cause: every node of the comparator switches once a cycle at 10 MHz,

@@ -72,8 +72,8 @@ set rows {
         Msetgo      pfet_01v8_hvt 1    0.15  VDD        obb      state      VDD
         Mkeeppa     pfet_01v8_hvt 0.42 0.15  state      stateb   VDD        VDD
         Mkeeppb     pfet_01v8_hvt 0.42 0.15  VDD        state    stateb     VDD
-        Mgobp       pfet_01v8     0.42 0.15  gob        state    VDD        VDD
-        Mgop        pfet_01v8     0.84 0.15  VDD        gob      go         VDD
+        Mgobp       pfet_01v8_hvt 0.42 0.15  gob        state    VDD        VDD
+        Mgop        pfet_01v8_hvt 0.84 0.15  VDD        gob      go         VDD
     }
 }
 

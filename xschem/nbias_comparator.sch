@@ -178,24 +178,24 @@ C {devices/lab_pin.sym} 2080 60 0 0 {name=l225 lab=state}
 C {devices/lab_pin.sym} 2120 90 0 1 {name=l226 lab=VSS}
 C {devices/lab_pin.sym} 2120 60 0 1 {name=l227 lab=VSS}
 T {L 1: yields to Mcleargo at slow, holds stateb against the kick of obb} 2160 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 240 0 0 {name=Mgop L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 240 0 0 {name=Mgop L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 210 0 1 {name=l228 lab=VDD}
 C {devices/lab_pin.sym} 1680 240 0 0 {name=l229 lab=gob}
 C {devices/lab_pin.sym} 1720 270 0 1 {name=l230 lab=go}
 C {devices/lab_pin.sym} 1720 240 0 1 {name=l231 lab=VDD}
-T {output inverter: go drives one gate input} 1760 200 0 0 0.2 0.2 {}
+T {output inverter: go drives one gate input; hvt, since a standard PMOS leaks 75 nA at fast in power-down with go low} 1760 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 360 0 0 {name=Mgon L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 330 0 1 {name=l232 lab=go}
 C {devices/lab_pin.sym} 1680 360 0 0 {name=l233 lab=gob}
 C {devices/lab_pin.sym} 1720 390 0 1 {name=l234 lab=VSS}
 C {devices/lab_pin.sym} 1720 360 0 1 {name=l235 lab=VSS}
 T {output inverter: minimum} 1760 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 240 0 0 {name=Mgobp L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 240 0 0 {name=Mgobp L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 210 0 1 {name=l240 lab=VDD}
 C {devices/lab_pin.sym} 2080 240 0 0 {name=l241 lab=state}
 C {devices/lab_pin.sym} 2120 270 0 1 {name=l242 lab=gob}
 C {devices/lab_pin.sym} 2120 240 0 1 {name=l243 lab=VDD}
-T {isolating inverter: keeps the kick of the go load off the keepers} 2160 200 0 0 0.2 0.2 {}
+T {isolating inverter: keeps the kick of the go load off the keepers; hvt against leakage} 2160 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 360 0 0 {name=Mgobn L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 330 0 1 {name=l244 lab=gob}
 C {devices/lab_pin.sym} 2080 360 0 0 {name=l245 lab=state}
