@@ -517,14 +517,14 @@ schematic.
        misses the first of its four decisions at 1 mV in
        ``nbias_comparator_resolve`` at four crossings and at tt, and makes
        every later one (see "First decision of the extracted comparator";
-       listed). ``stress`` misses by -2.8 mV at fast_cold_high and -3.4 mV
+       listed). ``stress`` misses by -2.8 mV at fast_cold_high and -3.0 mV
        at ff_passives_slow, rail items as at the fast corner. Listed under
        the overstress row. The pump's first handovers forward-bias the
-       output switch by 419 to 750 mV, listed as
+       output switch by 419 to 748 mV, listed as
        review:pump_forward_bias.
    * - ``make stress-fast-cold``
      - ``stress`` at ff, 1.98 V, -40 C with slow passives (F1)
-     - Part of ``make crossings``: -3.4 mV held, -162 mV raw, against
+     - Part of ``make crossings``: -3.0 mV held, -156 mV raw, against
        -343 mV held before the clock generator's own gates. Failed, listed.
    * - ``make comparator-offset``
      - ``nbias_comparator_offset`` at tt over ten seeds (F3)
@@ -556,16 +556,16 @@ and every other block is its schematic.
      - ss_passives_fast
      - ff_passives_slow
    * - ``stress`` least margin, held (mV)
-     - +279.7
-     - +304.6
+     - +282.9
+     - +304.0
      - -2.8
-     - +280.9
-     - -3.4
+     - +277.4
+     - -3.0
    * - ``stress`` largest forward bias, held (mV)
      - 748
-     - 516
+     - 519
      - 423
-     - 750
+     - 748
      - 419
    * - ``wakeup`` time (us), limit 8
      - 6.05
@@ -599,7 +599,7 @@ and every other block is its schematic.
      - 3.26
    * - ``nbias_comparator_resolve`` at 1 mV (ns)
      - first decision missed
-     - 6.88
+     - 6.98
      - first decision missed
      - first decision missed
      - first decision missed
