@@ -218,7 +218,7 @@ Extracted comparator draws three times its schematic current
    The script checks that no two nets on a track overlap and that no two
    stubs of other nets cross. The wiring is 118 fF and the area 917 um2
    (27.0 x 34.0 um); the comparator draws 3.15 uA at tt and resolves in
-   14.16 ns at slow (``signoff run signoff/nbias_comparator.toml``).
+   14.32 ns at slow (``signoff run signoff/nbias_comparator.toml``).
 
 Systematic offset of the redrawn comparator
    Cause: the input pair runs at about 1.2 V of overdrive, so each fF of
@@ -457,8 +457,8 @@ Overstress at the fast corner (open)
       extracted layout, where oab is held 1.6 mV above VDD while oa rises
       slowly from a small input.
 
-   The row stays unmet at fast, -1.64 mV with both drawn blocks
-   extracted, and is listed in ``signoff/pending``. It is met at tt and
+   The row stays unmet at fast, -1.69 mV with both drawn blocks
+   extracted and the hvt output inverters, and is listed in ``signoff/pending``. It is met at tt and
    slow.
 
 Longer runs

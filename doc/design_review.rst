@@ -159,7 +159,9 @@ stands in ``signoff/pending``.
      - moderate
      - ``powerdown`` prints the current of each block. The pump took 452 nA
        through the standard-threshold pull-up of a plate parked low. hvt
-       PMOS in both driver stages give 47.7 nA at fast, 0.52 nA at tt.
+       PMOS in both driver stages gave 47.7 nA at fast, 0.52 nA at tt. With
+       the comparator extracted and hvt PMOS in the inverters ahead of its
+       go output, the sign-off run gives 48.9 nA at fast and 0.28 nA at tt.
      - ``powerdown`` at tt and fast (``supply_powerdown``,
        ``supply_powerdown_hot``).
    * - F5

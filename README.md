@@ -44,47 +44,50 @@ The figures below come from the sign-off runs `signoff run signoff/nbias.toml`,
 `signoff run signoff/nbias_pump.toml` and `signoff run signoff/nbias_comparator.toml`
 that CI makes, at the worst of the three corners (tt: 1.8 V, 27 C; slow: ss,
 1.62 V, -40 C, high resistance, low capacitance; fast: ff, 1.98 V, 105 C, low
-resistance, high capacitance). In the whole-generator benches the pump core is
-simulated from its extracted layout (capacitance only, with its deep n-well
-diodes beside it) and every other block from its schematic, the sequencer in
-d_cosim. The comparator is drawn and extracted too, and its own row is judged
-on the extracted layout in its own configuration. The whole generator still
-simulates the comparator's schematic: with the extracted comparator the no-load
-stretch row rises to 2.88 uA, and the power-down breakdown by block does not
-close (see `doc/design_notes.rst`).
+resistance, high capacitance). In the whole-generator benches the pump core and
+the comparator are simulated from their extracted layouts (capacitance only,
+with the pump's deep n-well diodes beside it) and every other block from its
+schematic, the sequencer in d_cosim.
 
 | Figure | Run and bench | Limit | Result | Worst corner | From |
 |---|---|---|---|---|---|
-| Mean output in regulation, 1 uA | nbias, regulate | -1.000 V +/- 60 mV | -0.991 V at tt; -0.987 to -0.995 V over corners | slow | pump extracted, rest schematic |
-| Mean output, ten mismatch seeds | nbias, regulate | -1.000 V +/- 60 mV | -0.982 to -1.001 V | tt, sample 9 | pump extracted, rest schematic |
-| Output ripple, 1 uA | nbias, regulate | 60 mV | 32.5 mV | fast | pump extracted, rest schematic |
-| Supply current regulating, 1 uA | nbias, regulate | 6.5 uA | 3.09 uA | tt | pump extracted, rest schematic |
-| Wake-up into -1.000 V +/- 60 mV, 1 uA | nbias, wakeup | 8 us | 6.65 us | slow | pump extracted, rest schematic |
-| Wake-up with the threshold moved +36 mV | nbias, wakeup | 8 us | 4.14 us | tt | pump extracted, rest schematic |
-| Release to within 50 mV of ground | nbias, release | 2 us | 0.79 us | fast | pump extracted, rest schematic |
-| Output during the supply ramp | nbias, poweron | 50 mV | 4.4 mV | slow | pump extracted, rest schematic |
-| Supply current in power-down | nbias, powerdown | 50 nA | 0.29 nA | tt | pump extracted, rest schematic |
-| Least margin to a device rating | nbias, stress | 0 mV | -0.96 mV at fast (unmet, listed); +45 mV at tt, +50 mV at slow | fast | pump extracted, rest schematic |
-| Comparator, 1 mV at 0 V, in the generator | nbias, comparator | 20 ns | 7.72 ns | slow | schematic |
-| Comparator, 1 mV at 0 V, alone | nbias_comparator, resolve | 20 ns | 14.16 ns | slow | extracted |
+| Mean output in regulation, 1 uA | nbias, regulate | -1.000 V +/- 60 mV | -0.990 V at tt; -0.987 to -0.993 V over corners | slow | pump and comparator extracted, rest schematic |
+| Mean output, ten mismatch seeds | nbias, regulate | -1.000 V +/- 60 mV | -0.978 to -1.006 V | tt, sample 10 | pump and comparator extracted, rest schematic |
+| Output ripple, 1 uA | nbias, regulate | 60 mV | 34.2 mV | fast | pump and comparator extracted, rest schematic |
+| Supply current regulating, 1 uA | nbias, regulate | 6.5 uA | 4.22 uA | tt | pump and comparator extracted, rest schematic |
+| Wake-up into -1.000 V +/- 60 mV, 1 uA | nbias, wakeup | 8 us | 6.65 us | slow | pump and comparator extracted, rest schematic |
+| Wake-up with the threshold moved +36 mV | nbias, wakeup | 8 us | 4.14 us | tt | pump and comparator extracted, rest schematic |
+| Release to within 50 mV of ground | nbias, release | 2 us | 0.79 us | fast | pump and comparator extracted, rest schematic |
+| Output during the supply ramp | nbias, poweron | 50 mV | 4.4 mV | slow | pump and comparator extracted, rest schematic |
+| Supply current in power-down | nbias, powerdown | 50 nA | 0.28 nA | tt | pump and comparator extracted, rest schematic |
+| Least margin to a device rating | nbias, stress | 0 mV | -1.69 mV at fast (unmet, listed); +173 mV at tt, +278 mV at slow | fast | pump and comparator extracted, rest schematic |
+| Comparator, 1 mV at 0 V, in the generator | nbias, comparator | 20 ns | 14.33 ns | slow | comparator extracted |
+| Comparator, 1 mV at 0 V, alone | nbias_comparator, resolve | 20 ns | 14.32 ns | slow | extracted |
 | Pump charge per transfer into -1.0 V | nbias_pump, transfer | 0.66 to 2.4 pC | 0.739 to 1.481 pC | slow | extracted |
 | Pump phase dead time, both CLK edges | nbias, nbias_clkgen_timing | 0.4 ns | 0.72 ns | fast | pump extracted, clock generator schematic |
-| Power-down current, stretch | nbias, powerdown | 300 nA | 55.5 nA | fast | pump extracted, rest schematic |
-| Regulating current with no load, stretch | nbias, noload | 2 uA | 1.81 uA | tt | pump extracted, rest schematic |
+| Power-down current, stretch | nbias, powerdown | 300 nA | 48.9 nA | fast | pump and comparator extracted, rest schematic |
+| Regulating current with no load, stretch | nbias, noload | 2 uA | 2.88 uA (unmet, listed) | tt | pump and comparator extracted, rest schematic |
 
 `powerdown` also prints the current of each block. At the fast corner the
-comparator takes 49.9 nA of the 55.5 nA and the clock generator 5.2 nA.
+comparator takes 43.3 nA of the 48.9 nA (its tail switch 27 nA) and the clock
+generator 2.5 nA.
 
-The overstress row misses at the fast corner by about 1 mV: there the supply
-equals the 1.98 V rating of the thin-oxide devices, and rail nodes held about
-1 mV past a rail for over 1 ns fail it (see `doc/design_notes.rst`). It is
-listed in `signoff/pending` with the other open items: the extracted comparator
-in the whole-generator benches, the pump's forward bias at its first handovers
-and the comparator's current against its budget. The real-number model, the
-sequencer's own bench, reset test and flow, two of the planted faults and the
-datasheet are not built yet, so their rows stand there too. The supply currents
-are the transistors' alone. d_cosim draws no current for the sequencer, whose
-share will come from the flow's power report.
+Two rows miss, each after recorded attempts (see `doc/design_notes.rst`):
+
+- Overstress at the fast corner, by under 2 mV. There the supply equals the
+  1.98 V rating of the thin-oxide devices, and rail nodes held about 1 mV
+  past a rail for over 1 ns fail it.
+- The no-load stretch row, at 2.88 uA. The comparator's 118 fF of extracted
+  wiring switches every cycle, on top of the 1.81 uA that the schematic draws.
+
+Both are listed in `signoff/pending` with the other open items: the
+extracted comparator's first decision from its DC operating point, the pump's
+forward bias at its first handovers, and the comparator's current against its
+budget. The real-number model, the sequencer's own bench, reset test and flow,
+two of the planted faults and the datasheet are not built yet, so their rows
+stand there too. The supply currents are the transistors' alone. d_cosim draws
+no current for the sequencer, whose share will come from the flow's power
+report.
 
 The results of the longer runs outside CI, including the five crossings of the
 supply, temperature and process ranges, are in `doc/design_notes.rst`.
