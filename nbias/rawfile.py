@@ -129,3 +129,10 @@ def vector(vectors, name, path="raw file"):
     if key not in vectors:
         raise RawFileError(f"{path}: no vector {name}; it has {', '.join(sorted(vectors))}")
     return vectors[key]
+
+
+def node_voltage(vectors, node, length):
+    """Return a node's voltage, with ground as zeros of the run's length."""
+    if node == "0":
+        return np.zeros(length)
+    return vector(vectors, f"v({node})")

@@ -50,12 +50,6 @@ def limits(model, nodes, supply):
     return []
 
 
-def voltage(vectors, node, length):
-    if node == "0":
-        return np.zeros(length)
-    return rawfile.vector(vectors, f"v({node})")
-
-
 def held_peak(time, values, hold):
     """Largest level that a waveform holds for at least the hold time."""
     from scipy.ndimage import minimum_filter1d
@@ -81,7 +75,9 @@ def analyse(vectors, devices, supply, scope, hold=HOLD_S):
         if not path.startswith(scope):
             continue
         for first, second, limit, what in limits(model, nodes, supply):
-            across = np.abs(voltage(vectors, first, length) - voltage(vectors, second, length))
+            across = np.abs(
+                rawfile.node_voltage(vectors, first, length) - rawfile.node_voltage(vectors, second, length)
+            )
             name = f"{path} {what}"
             margins_raw[name] = limit - float(np.max(across))
             margins[name] = margins_raw[name]
@@ -90,7 +86,7 @@ def analyse(vectors, devices, supply, scope, hold=HOLD_S):
         if model.startswith("sky130_fd_pr__nfet"):
             drain, _, source, body = nodes
             for terminal in (drain, source):
-                bias = voltage(vectors, body, length) - voltage(vectors, terminal, length)
+                bias = rawfile.node_voltage(vectors, body, length) - rawfile.node_voltage(vectors, terminal, length)
                 name = f"{path} {terminal}"
                 forward_raw[name] = float(np.max(bias))
                 forward[name] = held_peak(time, bias, hold) if forward_raw[name] > 0 else forward_raw[name]

@@ -12,12 +12,6 @@ CLOSURE_A = 5e-9
 CLOSURE_SHARE = 0.05
 
 
-def node_voltage(vectors, node, length):
-    if node == "0":
-        return np.zeros(length)
-    return rawfile.vector(vectors, f"v({node})")
-
-
 def terminal_currents(vectors, path, model, nodes):
     """Currents into the four terminals of one kit MOS device.
 
@@ -32,8 +26,8 @@ def terminal_currents(vectors, path, model, nodes):
     sign = -1.0 if "pfet" in model else 1.0
     currents = {terminal: sign * rawfile.vector(vectors, f"i({element}[i{terminal}])") for terminal in "dgb"}
     length = len(currents["d"])
-    drain = node_voltage(vectors, nodes[0], length)
-    source = node_voltage(vectors, nodes[2], length)
+    drain = rawfile.node_voltage(vectors, nodes[0], length)
+    source = rawfile.node_voltage(vectors, nodes[2], length)
     reversed_mode = drain < source if sign > 0 else drain > source
     currents["d"] = np.where(reversed_mode, -currents["d"], currents["d"])
     currents["s"] = -(currents["d"] + currents["g"] + currents["b"])
