@@ -246,6 +246,12 @@ First decision of the extracted comparator (open)
    largest left is 0.36 fF more between oa and xb than between ob and xa:
    in the A B B A order the xb drains' stubs cross the oa and ob tracks,
    and the xa drains' do not.
+   Tried: running every pair net's stub across all the pair tracks of its
+   channel, and the oa and ob tracks of channel 1 out past the xa drains,
+   so that each stub crosses the same tracks as its mirror's; and moving
+   the first oa and ob spines from 0.8 to 2.0 um off the centre line. Both
+   left oa-xb 0.19 to 0.34 fF above ob-xa and moved the steady-state
+   offset to -1 to -7 mV, so neither was kept.
    Fix: none yet; in the generator the first decision after bias_en comes
    far from the threshold, but the block bench's miss is listed. A cross-
    coupled quad of the input pair, whose xa and xb wiring can be mirror

@@ -100,6 +100,15 @@ set margin 0.4
 # into the channel between them.
 set turned {0 1 1 0}
 
+# Find a row's gate channel, diffusion channel and the direction of its gates
+proc sides {row} {
+    global turned
+    if {[lindex $turned $row]} {
+        return [list [expr {$row + 1}] $row -1]
+    }
+    return [list $row [expr {$row + 1}] 1]
+}
+
 # Tie the body of each run of abutted rings at one device
 set body_ties {Mlatchpa Mlatchpb Mresetoa Mresetn Mclock}
 
@@ -115,13 +124,7 @@ for {set channel 0} {$channel < $channel_count} {incr channel} {
 for {set row 0} {$row < $row_count} {incr row} {
     set ring 0.0
     foreach {name device width length left gate right body} [lindex $rows $row] {
-        if {[lindex $turned $row]} {
-            set gate_channel [expr {$row + 1}]
-            set diffusion_channel $row
-        } else {
-            set gate_channel $row
-            set diffusion_channel [expr {$row + 1}]
-        }
+        lassign [sides $row] gate_channel diffusion_channel
         if {$name in $dummies} {
             set nets {}
         } elseif {$name in $body_ties} {
@@ -311,15 +314,7 @@ for {set row 0} {$row < $row_count} {incr row} {
         }
 
         # Choose the channels of the row's sides
-        if {[lindex $turned $row]} {
-            set up -1
-            set gate_channel [expr {$row + 1}]
-            set diffusion_channel $row
-        } else {
-            set up 1
-            set gate_channel $row
-            set diffusion_channel [expr {$row + 1}]
-        }
+        lassign [sides $row] gate_channel diffusion_channel up
 
         # Tie a dummy's gate, diffusions and ring together in metal1
         set outer [expr {$y0 - $up * ($width / 2.0 - 0.05)}]
@@ -390,19 +385,24 @@ proc shared_track {channel net} {
 # +0.25 and -0.08 mV at tt, fast and slow (nbias_comparator_offset, extracted).
 set trim(1,xa) 0.8
 
+# Widen a pair net's span to its own mirror image
+# Both nets of a pair then cross the same stubs, unless the pair shares one track.
+proc mirrored {channel net start end} {
+    global pairs
+    if {$net in [concat {*}$pairs] && ![shared_track $channel $net]} {
+        set start [expr {min($start, -$end)}]
+        set end [expr {-$start}]
+    }
+    return [list $start $end]
+}
+
 # Span each track over its taps
-# Each net of a pair spans its own mirror image, so both nets cross the same
-# stubs, unless the pair shares one track.
-set paired_nets [concat {*}$pairs]
 for {set channel 0} {$channel < $channel_count} {incr channel} {
     foreach net $channel_nets($channel) {
         set points $taps($channel,$net)
         set start [expr {[tcl::mathfunc::min {*}$points] - 0.36}]
         set end [expr {[tcl::mathfunc::max {*}$points] + 0.36}]
-        if {$net in $paired_nets && ![shared_track $channel $net]} {
-            set start [expr {min($start, -$end)}]
-            set end [expr {-$start}]
-        }
+        lassign [mirrored $channel $net $start $end] start end
         if {[info exists trim($channel,$net)]} {
             set start [expr {$start - $trim($channel,$net)}]
             set end [expr {$end + $trim($channel,$net)}]
@@ -411,7 +411,7 @@ for {set channel 0} {$channel < $channel_count} {incr channel} {
     }
 }
 
-# Find the channels of a net, and the height its spine spans
+# Find the channels of a net
 proc net_channels {net} {
     global channel_count channel_nets
     set found {}
@@ -419,13 +419,6 @@ proc net_channels {net} {
         if {$net in $channel_nets($channel)} { lappend found $channel }
     }
     return $found
-}
-proc track_range {net} {
-    set ys {}
-    foreach channel [net_channels $net] {
-        lappend ys [track $channel $net]
-    }
-    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $ys]
 }
 
 # Join the tracks of a net with metal4 spines
@@ -479,11 +472,7 @@ foreach net [array names spine_x] {
             lassign $span($channel,$net) start end
             set start [expr {min($start, $x - 0.36)}]
             set end [expr {max($end, $x + 0.36)}]
-            if {$net in $paired_nets && ![shared_track $channel $net]} {
-                set start [expr {min($start, -$end)}]
-                set end [expr {-$start}]
-            }
-            set span($channel,$net) [list $start $end]
+            set span($channel,$net) [mirrored $channel $net $start $end]
         }
     }
 }
