@@ -64,12 +64,13 @@ clean:
 	rm -rf build
 
 # Run the generator at typical and plot it
-# The PNG files in doc/ are written by this target.
+# The PNG files doc/wakeup.png, doc/ripple.png and doc/timing.png are written by this target.
 RUN := signoff sim signoff/nbias.toml
-DEMO := build/signoff/nbias.sim.wakeup.regulate/spec
+DEMO := build/signoff/nbias.sim.plots/spec
 plots: all
-	$(RUN) wakeup regulate --corner tt --samples 0 --out build/signoff/nbias.sim.wakeup.regulate
+	$(RUN) wakeup regulate release --corner tt --samples 0 --out build/signoff/nbias.sim.plots
 	$(PYTHON) -m nbias.plot $(DEMO)/wakeup/tt/wakeup.raw $(DEMO)/regulate/tt/regulate.raw doc/wakeup.png doc/ripple.png
+	$(PYTHON) -m nbias.plot timing $(DEMO)/wakeup/tt/wakeup.raw $(DEMO)/release/tt/release.raw doc/timing.png
 
 # Draw each layout into doc/
 # The PNG files doc/*_layout.png are written by this target.
@@ -100,7 +101,7 @@ wakeup-fast-mismatch: all | build/runs
 	$(RUN) wakeup --corner fast --samples 10 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
 
 release-reset: all | build/runs
-	$(RUN) release --corner tt --at enable_fall=1 --at reset_fall=7e-6 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
+	$(RUN) release --corner tt --at enable_fall=1 --at reset_fall=9e-6 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
 
 wakeup-no-reference: all | build/runs
 	$(RUN) wakeup --corner tt --at vref=0 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
@@ -127,3 +128,6 @@ CORNER ?= tt
 .PHONY: blocks
 blocks: all | build/runs
 	signoff sim benches/blocks/blocks.toml $(patsubst benches/blocks/%.sp,%,$(wildcard benches/blocks/*.sp)) --corner $(CORNER) --samples 0 2>&1 | tee build/runs/blocks-$(CORNER).log
+
+# Add the model, the sequencer bench and the flow
+-include model/model.mk tb/tb.mk flow/flow.mk

@@ -4,7 +4,7 @@ Nbias power-down bench
 .param iload=0 supply_start={vdd} supply_ramp=1n
 
 * Reset and hold EN low
-vrst reset_source 0 pwl(0 0 150n 0 151n {vdd})
+vrst reset_source 0 pwl(0 0 450n 0 451n {vdd})
 ven enable_source 0 0
 
 * Save every node voltage and device current for the breakdown by block

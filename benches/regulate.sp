@@ -5,7 +5,7 @@ Nbias regulation bench
 
 * Start from the regulated level
 * The reset clamps the output for three cycles, so the first microseconds recover from that.
-vrst reset_source 0 pwl(0 0 150n 0 151n {vdd})
+vrst reset_source 0 pwl(0 0 450n 0 451n {vdd})
 ven enable_source 0 {vdd}
 .ic v(vneg)=-1.0
 

@@ -4,7 +4,7 @@ Nbias stress bench
 .param iload=1u supply_start={vdd} supply_ramp=1n
 
 * Wake, regulate and release
-vrst reset_source 0 pwl(0 0 150n 0 151n {vdd})
+vrst reset_source 0 pwl(0 0 450n 0 451n {vdd})
 ven enable_source 0 pwl(0 0 500n 0 501n {vdd} 10u {vdd} 10.001u 0)
 
 .control

@@ -4,13 +4,13 @@ Nbias wake-up bench
 .param iload=1u supply_start={vdd} supply_ramp=1n
 
 * Reset, then enable from power-down
-vrst reset_source 0 pwl(0 0 150n 0 151n {vdd})
+vrst reset_source 0 pwl(0 0 450n 0 451n {vdd})
 ven enable_source 0 pwl(0 0 1u 0 1.001u {vdd})
 
 .control
 set num_threads=1
-save v(vneg) v(clk) v(en) v(ready) i(vdd) v(vdd)
+save v(vneg) v(clk) v(en) v(ready) i(vdd) v(vdd) v(xdut.clamp_on) v(xdut.bias_en) v(xdut.pump_en)
 tran 1n 13u
-write wakeup.raw v(vneg) v(clk) v(en) v(ready) i(vdd) v(vdd)
+write wakeup.raw v(vneg) v(clk) v(en) v(ready) i(vdd) v(vdd) v(xdut.clamp_on) v(xdut.bias_en) v(xdut.pump_en)
 .endc
 .end

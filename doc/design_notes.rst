@@ -467,6 +467,100 @@ Overstress at the fast corner (open)
    extracted and the hvt output inverters, and is listed in ``signoff/pending``. It is met at tt and
    slow.
 
+Clamp on within two cycles of a pump cycle after a short RST_N pulse
+   Cause: the asynchronous reset set the state to OFF, whose clamp rose at
+   the next edge, and the two-cycle reset delay covered only resets that
+   lasted two edges. The sequencer bench saw it in RUN and STOP.
+   Fix: clamp_on rises only two idle cycles after the last pump cycle that
+   may have run, from a copy of the pump enable that RST_N does not clear.
+   clamp_on and that history have no reset, so RST_N must be held low for
+   four rising edges at power-up; every bench now holds it for 450 ns.
+
+Pump enabled with the divider off
+   Cause: EN seen low in UNCLAMP and high again in STOP went on to BIAS and
+   RUN with bias_next never set, so the pump ran with the comparator clock
+   stopped (sequencer bench, divider-before-pump check).
+   Fix: every stop now drains, so STOP always leads to DRAIN with the
+   divider on.
+
+READY rose with the reference missing after 620 cycles
+   Cause: READY counted 20 enabled pump cycles over the whole wake. With
+   VREF at 0 V the pump runs only when the 1 uA load lifts the output above
+   ground, and those single cycles added up to 20 after about 620 cycles
+   (the model, 5,000 cycles).
+   Fix: a wake is judged at its first skip: READY rises only if at least
+   20 enabled cycles ran before it, and otherwise stays low until the next
+   wake. Every wake now starts from wells that the clamp has held for eight
+   cycles (a record of clamp_on that RST_N does not clear), so a wake from a
+   present reference always ramps from ground. READY now stays low for all
+   3,000 cycles of the bench's missing-reference case, and the longest wait
+   for READY in the bench fell from 377 to 55 cycles.
+
+Sequencer drew 62.9 nA in settled power-down
+   Cause: synthesis mapped the clock's park gate CLK | park into a nand2b
+   with CLK on its inverted input, and that inverter toggled at 10 MHz with
+   the clock parked (flow power report at typical).
+   Fix: the park gate is the kit's or2_1 with CLK on its own input under
+   synthesis, as the clock gate is the kit's dlclkp_1. The sequencer then
+   drew 4.75 nA in settled power-down.
+
+Sequencer drew 0.68 uA in settled regulation
+   Cause: in regulation the clock was gated but not parked, so CLK drove the
+   park gate, its clock net and the clock gate's CLK pin every cycle.
+   Fix: the clock is also parked once regulation has settled, and EN or
+   RST_N falling reopens it at once. The flow then gave 0.21 uA, most of it
+   go toggling its input buffer and the logic behind it.
+
+Reset release reached the flops unsynchronised
+   Cause: RST_N's rising edge cleared the flops' asynchronous resets at any
+   point of the clock cycle; the flow could only bound it.
+   Fix: a two-flop reset synchroniser: RST_N still clears every flop at
+   once, and its release reaches them on a clock edge.
+
+Flow's final report hung on a dummy load
+   Cause: the image step of the final report stopped with GUI-0111 on the
+   open output net of a dummy load that clock-tree synthesis had added, and
+   then waited with no end.
+   Fix: ``-dont_use_dummy_load`` in CTS_ARGS, which then also has to name
+   the buffers (clkbuf_2 and clkbuf_4).
+
+EN to READY missed its timing bound
+   Cause: a 10 ns bound on the asynchronous inputs EN and RST_N counted the
+   10 ns output delay inside it, and EN to READY missed by 1.01 ns.
+   Fix: the bound is 20 ns.
+
+Flip-flop leakage of 9.5 uA at -1 V well bias
+   Cause: the ``.op`` of one dfxtp_1 landed on the slave latch's
+   metastable point, where both halves of an inverter conduct, and the
+   kit's cell netlist has no junction areas, so gmin set the rest.
+   Fix: the bank deck steers each latch with ``.nodeset`` and checks Q,
+   simulates the kit's layout extracted with its junction areas, and uses a
+   gmin of 1e-16 S: 8.5 pA a flop at tt.
+
+Comparator delay measured one evaluation late
+   Cause: started from its operating point, the extracted comparator needs
+   more than 1 mV for its first decision.
+   Fix: the model's comparator deck times the third to sixth evaluations.
+
+Model's holding current included the ramp
+   Cause: with the planted half-size flying capacitors, the slow wake-up
+   (12.7 us) ran into the 10 us window over which the model averaged the
+   holding current.
+   Fix: each model cycle holds EN high for 25 us.
+
+No break-even sleep time at any corner (open)
+   Cause: the bank of 8,000 dfxtp_1, whose p-wells make the 100 pF that
+   the benches load VNEG with, saves 2.1 nA at tt, -5 pA at slow and
+   1.04 uA at fast between 0 V and -1.000 V well bias (model bench), while
+   the generator draws 3.3 to 5.1 uA holding the wells with the bank's own
+   well current as its load. The kit's high-density cells leak little, and
+   the -1 V bias cuts their subthreshold current less than it costs to
+   make.
+   Fix: none in the circuit; the model bench prints ``breakeven_found = 0``
+   in place of a sleep time, and the item is listed in ``signoff/pending``.
+   A break-even needs a bank that leaks far more (hotter, or lower-threshold
+   cells) or a generator that holds the wells for well under a microamp.
+
 Longer runs
 -----------
 
@@ -540,6 +634,25 @@ schematic.
        design
      - Wake-up 3.096 to 3.103 us. Lowest output after settling -1.036 to
        -1.006 V, so every trough stays within 60 mV. Met.
+   * - ``make release-reset``
+     - ``release`` at tt driven by RST_N with EN high (R4), present design
+     - 0.58 us to within 50 mV of ground; the clamp turned on 4.0 us after
+       the last pump phase edge. Met.
+   * - ``make wakeup-no-reference``
+     - ``wakeup`` at tt with VREF at 0 V (R9), present design
+     - READY stayed low for the whole run and VNEG stayed between -35 and
+       +5 mV. The wake-up figure has no value, as intended.
+   * - ``make model-cycles``
+     - the model over 1,000 sleep-wake cycles at tt
+     - Every wake 3.98 us and 0.235 nJ, READY raised in every cycle, mean
+       output -0.995 V. The cycles are alike since each starts from the
+       same parked power-down. No break-even (listed).
+   * - ``make model-offset-spread``
+     - the model's regulation over 500 comparator offsets, 3.87 mV sigma,
+       seed 1, at tt
+     - Mean output -0.995 V with 7.4 mV sigma, means from -1.018 to
+       -0.975 V, lowest and highest output -1.029 and -0.964 V; none outside
+       -1.000 V +/- 60 mV. Met.
 
 Crossings
 ---------

@@ -8,8 +8,7 @@ review. A second reading of the plan later added cases C1 and C2, and a
 review of the first cut, run whole in sign-off and at the crossings of the
 specification's ranges, added F1 to F5. The table
 keeps each failing case, its severity, the fix and the run that covers it.
-Where the run is not built yet, the part that will cover it is named, and it
-stands in ``signoff/pending``.
+A case that is still open stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -28,17 +27,19 @@ stands in ``signoff/pending``.
      - 1.8 V ground switches, each with a bulk selector holding its n-well
        at the higher of ground and its top plate.
      - ``wakeup`` and ``regulate`` at the slow corner; ``make wakeup-slow``
-       and ``make stress-fast``; the plate level after each precharge in
-       the pump characterisation (model bench, not built yet).
+       and ``make stress-fast``. The model bench's pump deck does not print
+       the plate level after each precharge; its charge per transfer at
+       five levels shows the switches' drive instead.
    * - R2
      - The sequencer's clocked flops draw 2.6 to 2.9 uA in every mode, which
        d_cosim does not simulate.
      - serious
      - The sequencer gates its own clock with a kit clock-gate cell once a
-       mode has settled. The datasheet states its current from the flow's
-       power report.
-     - Sequencer bench counting gated edges, and the flow's power report
-       (both not built yet).
+       mode has settled, and parks it ahead of that cell in both settled
+       modes. The datasheet states its current from the flow's power report.
+     - ``sequencer`` (no gated or parked clock edge in either settled mode)
+       and the ``flow`` bench's power report: 0.21 uA regulating and
+       4.75 nA in power-down at typical.
    * - R3
      - With 34 mV of threshold error and a 42 mV swing below the threshold,
        the troughs at the fast corner reach -1.076 V and wake-up never ends.
@@ -54,8 +55,11 @@ stands in ``signoff/pending``.
      - bias_en and pump_en act only through the clock-gating latch in
        nbias_clkgen. The sequencer raises clamp_on two cycles after pump_en
        falls in every path, through a two-cycle reset delay for RST_N.
-     - ``make release-reset`` (release driven by RST_N), and the sequencer
-       bench (not built yet).
+     - ``make release-reset`` (release driven by RST_N), and ``sequencer``,
+       which checks two cycles between the last enabled pump cycle and the
+       clamp on every path, with EN and RST_N changed in every state. The
+       bench found that a short RST_N pulse still raised the clamp too soon;
+       the clamp now follows a pump history that RST_N does not clear.
    * - R5
      - Sampling in the dead time forward-biases the falling plate's n+ to
        p-well junction by up to 1.78 V early in wake-up, and reads the
@@ -86,16 +90,19 @@ stands in ``signoff/pending``.
      - moderate
      - The wake-up budget uses the threshold-limited drive, and the model
        takes the charge per transfer at five output levels.
-     - ``wakeup`` at the slow corner, and ``model_agreement`` (not built
-       yet).
+     - ``wakeup`` at the slow corner, and ``model_agreement``: 3.2% at
+       slow, 3.9% at tt and fast.
    * - R9
      - With VREF at 0 V, the first skip comes after about two transfers and
        READY rises 985 mV short of the target.
      - moderate
      - READY needs at least 20 enabled pump cycles before a skip counts.
        VREF must be valid before EN rises.
-     - ``make wakeup-no-reference``, in which READY must stay low, and the
-       sequencer bench (not built yet).
+     - ``make wakeup-no-reference``, in which READY stays low, and
+       ``sequencer``, with the reference missing for 3,000 cycles. The bench
+       showed the 20 cycles adding up under load after about 620 cycles, so
+       READY now needs 20 cycles before the first skip of a wake, and every
+       wake starts from clamped wells.
    * - C1
      - In settled power-down CLK still reaches the sequencer's clock-gate
        cell, whose latch clock toggles every cycle. 50 nA at 1.8 V and
@@ -105,8 +112,10 @@ stands in ``signoff/pending``.
        clock high in settled power-down, and EN or RST_N reopens it at
        once. The sequencer's reported current is added to the power-down
        figure.
-     - The sequencer bench counting edges behind the OR gate, and the
-       flow's power report (both not built yet).
+     - ``sequencer``, which counts edges behind the OR gate, and the
+       ``flow`` bench's power report. Synthesis first mapped the OR into a
+       gate whose inverted CLK input toggled (62.9 nA); the OR is now the
+       kit's or2_1 and the sequencer draws 4.75 nA.
    * - C2
      - A lower compensation capacitor enlarged by the 0.2 pF strip
        parasitic steps vfb to 0.469 V instead of 0.5 V when VREF connects.

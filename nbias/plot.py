@@ -1,4 +1,4 @@
-"""Wake-up and ripple plots"""
+"""Wake-up, ripple and timing plots"""
 
 import sys
 
@@ -51,8 +51,62 @@ def plot(wakeup_path, regulate_path, wakeup_png, ripple_png):
     print(f"wrote {ripple_png}")
 
 
+TIMING_TRACES = [
+    ("v(en)", "EN"),
+    ("v(xdut.clamp_on)", "clamp_on"),
+    ("v(xdut.bias_en)", "bias_en"),
+    ("v(xdut.pump_en)", "pump_en"),
+    ("v(ready)", "READY"),
+]
+
+
+def timing(wakeup_path, release_path, timing_png):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(2, 2, figsize=(8, 4.8), dpi=100, sharex="col",
+                                   gridspec_kw={"height_ratios": [3, 2]})
+    spans = [(wakeup_path, "rising", -0.3e-6, 5.5e-6, "Wake-up"),
+             (release_path, "falling", -0.3e-6, 3.7e-6, "Release")]
+    for column, (path, edge, before, after, title) in enumerate(spans):
+        # Cut the run around the EN edge
+        print(f"reading {path}")
+        data = rawfile.read(path)
+        time = rawfile.vector(data, "time")
+        supply = np.max(rawfile.vector(data, "v(vdd)"))
+        start = measure.first_crossing(time, rawfile.vector(data, "v(en)"), 0.5 * supply, edge)
+        keep = (time >= start + before) & (time <= start + after)
+        offset_us = 1e6 * (time[keep] - start)
+
+        # Stack the logic traces
+        logic = axes[0][column]
+        for level, (name, label) in enumerate(reversed(TIMING_TRACES)):
+            high = rawfile.vector(data, name)[keep] / supply
+            logic.plot(offset_us, 1.4 * level + 0.9 * np.clip(high, 0, 1), linewidth=1)
+            logic.text(1e6 * before, 1.4 * level + 0.3, label + " ", ha="right", va="center", fontsize=8)
+        logic.set_yticks([])
+        logic.set_title(f"{title}, tt, pump and comparator extracted", fontsize=9)
+        logic.grid(True, axis="x", alpha=0.3)
+
+        # Show the output below
+        output = axes[1][column]
+        output.plot(offset_us, rawfile.vector(data, "v(vneg)")[keep], linewidth=1)
+        output.set_xlabel("time from EN edge (us)")
+        output.set_ylabel("VNEG (V)")
+        output.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(timing_png)
+    print(f"wrote {timing_png}")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
-        print("usage: python3 -m nbias.plot WAKEUP_RAW REGULATE_RAW WAKEUP_PNG RIPPLE_PNG", file=sys.stderr)
+    if len(sys.argv) == 5 and sys.argv[1] == "timing":
+        timing(*sys.argv[2:])
+    elif len(sys.argv) == 5:
+        plot(*sys.argv[1:])
+    else:
+        print("usage: python3 -m nbias.plot WAKEUP_RAW REGULATE_RAW WAKEUP_PNG RIPPLE_PNG\n"
+              "       python3 -m nbias.plot timing WAKEUP_RAW RELEASE_RAW TIMING_PNG", file=sys.stderr)
         sys.exit(2)
-    plot(*sys.argv[1:])

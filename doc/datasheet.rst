@@ -1,0 +1,450 @@
+Nbias datasheet
+===============
+
+Nbias is a negative well-bias generator, a hard SKY130 macro for the
+always-on domain. In sleep it holds the isolated p-wells of your retention
+registers at -1.000 V, which cuts their leakage; in power-down it releases
+them to ground. It runs from one 1.8 V supply, a 1.000 V reference and a
+10 MHz clock, and raises READY once the wells are regulated.
+
+A single-stage, gate-cross-coupled negative charge pump with two 1.5 pF MIM
+flying capacitors pulls the wells down. A res_xhigh_po unit divider from the
+reference puts its midpoint at 0 V when the output is at -VREF, and a
+PMOS-input StrongARM comparator reads that midpoint once a clock cycle: its
+decision lets the next pump cycle run or skips it. A thick-oxide clamp holds
+the wells at ground in power-down. A sequencer in kit standard cells orders
+the clamp, the divider, the comparator and the pump, so the clamp and the pump
+never conduct together.
+
+Block diagram
+-------------
+
+::
+
+    VREF ──[divider switch]──┬── R ──┬── R ──┬──────────────┬──► VNEG (p-wells)
+                             └── Cc ─┤── Cc ─┘              │
+                                     │ vfb                  │
+    CLK ──► clkgen ──cmp_clk──► comparator ◄── replica (0 V) │
+             ▲   ▲                   │ go                   │
+             │   └───────────────────┤                      │
+             │ pump_en   ph1, ph2 ───┼──► pump ─────────────┤
+    EN ──► sequencer ──clamp_on──────┼──► level shifter ──► clamp
+    RST_N ──┘  │ bias_en (divider switch, comparator clock)  │
+               └──► READY ◄──────────┘ go                   ┘
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - always-on supply of every block and of the deep n-wells
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - VREF
+     - input
+     - 1.000 V
+     - reference; drawn only while the divider is connected
+   * - CLK
+     - input
+     - VDD
+     - 10 MHz clock
+   * - RST_N
+     - input
+     - VDD
+     - asynchronous reset of the sequencer, low at power-up
+   * - EN
+     - input
+     - VDD
+     - high to hold the wells at -1.000 V, low to release them
+   * - READY
+     - output
+     - VDD
+     - high while the output is regulated
+   * - VNEG
+     - output
+     - -1.06 to 0 V
+     - well bias
+
+Operating conditions
+--------------------
+
+The three corners below are the ones at which every figure of this datasheet
+was simulated. The crossings of the supply, temperature and process ranges
+(slow silicon hot, fast silicon cold) are runs outside CI, recorded in
+``doc/design_notes.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - slow
+     - tt
+     - fast
+   * - Process, resistors and capacitors
+     - ss, high R, low C
+     - tt
+     - ff, low R, high C
+   * - VDD
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 105 C
+   * - VREF
+     - 1.000 V, 2 kohm source
+     - 1.000 V, 2 kohm source
+     - 1.000 V, 2 kohm source
+   * - CLK
+     - 10 MHz, 1 ns edges, 300 ohm source
+     - 10 MHz
+     - 10 MHz
+   * - Load on VNEG
+     - 100 pF, a 1000 um2 p-well diode, 0 to 1 uA
+     - as slow
+     - as slow
+
+
+Electrical characteristics
+--------------------------
+
+Every figure below was printed by ``signoff run signoff/nbias.toml``, the
+run that CI makes on every landing, at the corner of its column. The pump
+core and the comparator were simulated from their extracted layouts
+(capacitance only), the clock generator, divider and clamp from their
+schematics, and the sequencer in d_cosim behind kit buffer cells. A cell left
+empty was not run at that corner: the specification states the figure at
+typical only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - slow
+     - tt
+     - fast
+     - Limit
+     - Bench
+   * - Mean output in regulation
+     - 1 uA load
+     - -0.987 V
+     - -0.990 V
+     - -0.993 V
+     - -1.000 V +/- 60 mV
+     - regulate
+   * - Mean output over ten mismatch seeds
+     - 1 uA load
+     - 
+     - -0.978 to -1.006 V
+     - 
+     - -1.000 V +/- 60 mV
+     - regulate, samples
+   * - Output ripple, peak to peak
+     - 1 uA load
+     - 18.3 mV
+     - 26.0 mV
+     - 34.2 mV
+     - 60 mV
+     - regulate
+   * - Supply current, regulating
+     - 1 uA load
+     - 4.05 uA
+     - 4.22 uA
+     - 6.34 uA
+     - 6.5 uA at tt
+     - regulate
+   * - Supply current, regulating
+     - no load
+     - 
+     - 2.88 uA (unmet)
+     - 
+     - 2 uA at tt, stretch
+     - noload
+   * - Supply current, power-down
+     - EN low
+     - 
+     - 0.28 nA
+     - 48.9 nA
+     - 50 nA at tt; 300 nA at fast, stretch
+     - powerdown
+   * - Wake-up, EN to within 60 mV of -1.000 V
+     - 1 uA load
+     - 6.65 us
+     - 4.14 us
+     - 3.10 us
+     - 8 us
+     - wakeup
+   * - READY after EN rises
+     - 1 uA load
+     - 7.12 us
+     - 4.52 us
+     - 3.42 us
+     - 
+     - wakeup
+   * - Release, EN falling to within 50 mV of ground
+     - no load
+     - 0.78 us
+     - 0.78 us
+     - 0.79 us
+     - 2 us
+     - release
+   * - Output while VDD ramps in 10 us
+     - RST_N and EN low
+     - 4.4 mV
+     - 2.3 mV
+     - 1.6 mV
+     - 50 mV
+     - poweron
+   * - Comparator decision, 1 mV at 0 V
+     - in the generator
+     - 14.3 ns
+     - 6.6 ns
+     - 4.7 ns
+     - 20 ns
+     - comparator
+   * - Least margin of any device to its rating
+     - wake-up, regulation, release
+     - +278 mV
+     - +173 mV
+     - -1.69 mV (unmet)
+     - 0 mV
+     - stress
+
+The supply currents are the transistors' alone: d_cosim draws no current for
+the sequencer, whose share follows from the flow's power report under
+`Sequencer`_.
+
+
+Timing
+------
+
+The sequencer steps every mode change on CLK. The times below are from EN's
+edge at tt (``make plots``: ``signoff sim signoff/nbias.toml wakeup regulate
+release --corner tt``, pump and comparator extracted, sequencer in d_cosim).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Wake-up (EN rises)
+     - Release (EN falls)
+   * - READY
+     - rises at the first skip after at least 20 enabled pump cycles:
+       4.52 us
+     - falls at once: 3 ns
+   * - clamp_on
+     - falls after EN is synchronised: 0.32 us
+     - rises two cycles after the pump stops: 0.52 us
+   * - bias_en (divider and comparator clock)
+     - rises one and a half cycles later: 0.47 us
+     - falls 25 cycles after the clamp: 2.97 us
+   * - pump_en
+     - rises two cycles after bias_en: 0.67 us
+     - falls after EN is synchronised: 0.27 us
+
+A wake starts only once the clamp has held the wells for eight cycles, so
+every wake ramps from ground. If EN falls during a wake, the sequencer stops
+the pump, clamps, and starts the next wake from ground. A wake whose first
+skip comes before 20 pump cycles, as it does with no reference, keeps READY
+low until EN falls and rises again.
+
+.. image:: timing.png
+   :alt: Wake-up and release timing at tt
+
+.. image:: wakeup.png
+   :alt: Wake-up at tt
+
+.. image:: ripple.png
+   :alt: Ripple in regulation at tt
+
+
+Energy per wake and break-even
+------------------------------
+
+The real-number model (``model/nbias_model.sv``) takes its parameters from
+block runs at each corner, with the pump core and the comparator extracted,
+and runs one hundred sleep-wake cycles. Its wake-up agrees with the
+transistors' within 3.9% at every corner (row model_agreement, 15%). The
+figures come from the model bench of ``signoff run signoff/nbias.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - tt
+     - fast
+     - From
+   * - Wake-up
+     - @@wake_model_us:slow@@ us
+     - @@wake_model_us:tt@@ us
+     - @@wake_model_us:fast@@ us
+     - model
+   * - Wake-up
+     - @@wake_transistor_us:slow@@ us
+     - @@wake_transistor_us:tt@@ us
+     - @@wake_transistor_us:fast@@ us
+     - transistors, model bench
+   * - Energy per wake, EN rising to wake-up
+     - @@e_wake_nj:slow@@ nJ
+     - @@e_wake_nj:tt@@ nJ
+     - @@e_wake_nj:fast@@ nJ
+     - model
+   * - Leakage saving of 8,000 dfxtp_1, 0 V against -1.000 V
+     - @@bank_saving_ua:slow@@ uA
+     - @@bank_saving_ua:tt@@ uA
+     - @@bank_saving_ua:fast@@ uA
+     - transistors (kit cell layout, extracted)
+   * - Supply current holding the wells, the bank's own leakage as load
+     - @@idd_hold_bank_ua:slow@@ uA
+     - @@idd_hold_bank_ua:tt@@ uA
+     - @@idd_hold_bank_ua:fast@@ uA
+     - model
+
+There is no break-even sleep time at any corner. The kit has no retention
+flip-flop, so the bank is 8,000 sky130_fd_sc_hd__dfxtp_1, the number whose
+p-wells make the 100 pF that the benches load VNEG with. Its leakage falls by
+far less under -1.000 V of well bias than the generator draws to hold that
+bias, so biasing costs more than it saves for any length of sleep; the
+model bench prints ``breakeven_found = 0`` and no sleep time. Biasing pays
+only for wells whose leakage falls by more than the holding current above.
+
+
+Sequencer
+---------
+
+The sequencer is synthesisable SystemVerilog (``rtl/nbias_sequencer.sv``)
+for sky130_fd_sc_hd, with the kit's clock-gate and OR cells that park its
+clock once a mode has settled. ``bash flow/run.sh`` takes it through the
+stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C,
+1.95 V) Liberty corners with a 5% derate; the figures are from the flow bench
+of ``signoff run signoff/nbias.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - From
+   * - Routing and DRC violations
+     - @@violations@@
+     - flow
+   * - Worst slack, slow and fast
+     - @@slack_slow_ns@@ ns, @@slack_fast_ns@@ ns
+     - flow, 5% derate
+   * - Supply current, settled regulation
+     - @@idd_regulating_ua@@ uA
+     - flow power report, typical
+   * - Supply current, settled power-down
+     - @@idd_powerdown_na@@ nA
+     - flow power report, typical
+   * - Failed checks of the sequencer bench and reset test
+     - @@failures@@
+     - Icarus, around the model
+   * - Unknown outputs after reset
+     - @@unknown_outputs@@
+     - Icarus
+
+d_cosim draws no current, so add the sequencer's current to the transistor
+figures: at tt, 4.22 + @@idd_regulating_ua@@ uA regulating with 1 uA of load
+and 0.28 + @@idd_powerdown_na@@ nA in power-down.
+
+Hold RST_N low for at least four CLK rising edges at power-up. clamp_on has no
+reset of its own, because RST_N must not turn the clamp on while a pump
+cycle is still under way; it rises two idle cycles after the last pump
+cycle. RST_N clears pump_en, bias_en and READY at once, and its release
+reaches the flops through a two-flop synchroniser.
+
+
+Integration rules
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Why
+   * - Bring VREF up with VDD or after it, never ahead of it, and have it
+       valid before EN rises.
+     - The divider switch and the comparator input run from VDD; a reference
+       ahead of the supply forward-biases the switch's junctions. With no
+       reference, the divider's midpoint sits at VNEG/2 and the comparator
+       skips from the first cycles; READY then stays low (it needs 20
+       enabled pump cycles first), but the wells are not biased.
+   * - Keep CLK running from the moment EN changes until READY rises or the
+       release has finished (about 3 us after EN falls).
+     - The sequencer steps every mode change on CLK. In settled power-down
+       it parks its own clock, so CLK may stop there.
+   * - Hold RST_N low at power-up, with CLK running, for the minimum reset
+       length given under `Sequencer`_.
+     - RST_N stops the pump at once and turns the clamp on two cycles later,
+       so a pump cycle already under way completes first.
+   * - Load VNEG with at most 100 pF of well capacitance and 0 to 1 uA of
+       leakage into VNEG, and nothing that sources current out of it.
+     - Wake-up, ripple and the regulating current were simulated with this
+       load; a larger capacitance slows wake-up in proportion.
+   * - Put the retention registers' p-wells in deep n-well tied to VDD,
+       with their VNB pins and p-well taps on VNEG and no other tap to
+       ground.
+     - Only isolated wells can go below ground. The p-well to deep n-well
+       junction then sees VDD + 1.06 V, at most 3.04 V, within its 5.0 V
+       rating; a p-well tap to ground shorts VNEG.
+
+Layout
+------
+
+The pump core and the comparator are drawn by Magic scripts with the kit's
+device generators, are clean in Magic's and the kit's KLayout DRC, and match
+their schematics in LVS (``signoff run signoff/nbias_pump.toml`` and
+``signoff/nbias_comparator.toml``, both SIGNOFF PASS in CI). The clock
+generator, divider, clamp and the top level are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Contents
+   * - nbias_pump
+     - 106.5 x 61.4 um
+     - two 27 x 27 um MIM flying capacitors, the switch halves mirrored about
+       the centre, the output switches in one deep n-well
+   * - nbias_comparator
+     - 27.0 x 34.0 um
+     - the input pair common-centroid with dummies, the latch, the reset
+       switches and the self-timed tail in four mirrored rows
+
+.. image:: nbias_pump_layout.png
+   :alt: Pump core layout
+
+.. image:: nbias_comparator_layout.png
+   :alt: Comparator layout
+
+
+What is not met
+---------------
+
+These items stand in ``signoff/pending`` and CI prints them:
+
+- Overstress at the fast corner: the least margin is -1.69 mV, at rail nodes
+  held about 1 mV past a rail for over 1 ns at the 1.98 V supply.
+- Regulating current with no load, a stretch row: 2.88 uA against 2 uA.
+- No break-even sleep time, as above.
+- The extracted comparator needs 1.25 to 1.5 mV for its first decision from
+  its operating point; every later decision is right at 1 mV.
+- The pump's output switch forward-biases its p-well by up to 745 mV at the
+  first handovers of a wake-up, against 0.4 V aimed at.
+- The comparator draws 3.15 uA at tt against its 1.0 uA budget.
+

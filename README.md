@@ -67,6 +67,16 @@ schematic, the sequencer in d_cosim.
 | Pump phase dead time, both CLK edges | nbias, nbias_clkgen_timing | 0.4 ns | 0.72 ns | fast | pump extracted, clock generator schematic |
 | Power-down current, stretch | nbias, powerdown | 300 nA | 48.9 nA | fast | pump and comparator extracted, rest schematic |
 | Regulating current with no load, stretch | nbias, noload | 2 uA | 2.88 uA (unmet, listed) | tt | pump and comparator extracted, rest schematic |
+| Wake-up, model against transistors | nbias, model | 15% | @@wake_error_pct@@ | @@wake_error_corner@@ | model; transistors with pump and comparator extracted |
+| Wake-up in the model | nbias, model | 8 us | @@wake_model_us@@ | slow | model |
+| Failed checks, sequencer bench and reset test | nbias, sequencer | 0 | @@failures@@ | | Icarus, around the model |
+| Unknown outputs after reset | nbias, sequencer | 0 | @@unknown_outputs@@ | | Icarus |
+| Routing and DRC violations of the sequencer | nbias, flow | 0 | @@violations@@ | | OpenROAD flow |
+| Sequencer worst slack, 5% derate | nbias, flow | 0 ns | @@slack_slow_ns@@ ns slow, @@slack_fast_ns@@ ns fast | | OpenROAD flow |
+
+The supply currents are the transistors' alone, since d_cosim draws no
+current. The flow's power report at typical adds @@idd_regulating_ua@@ uA for the
+sequencer in settled regulation and @@idd_powerdown_na@@ nA in settled power-down.
 
 `powerdown` also prints the current of each block. At the fast corner the
 comparator takes 43.3 nA of the 48.9 nA (its tail switch 27 nA) and the clock
@@ -80,14 +90,17 @@ Two rows miss, each after recorded attempts (see `doc/design_notes.rst`):
 - The no-load stretch row, at 2.88 uA. The comparator's 118 fF of extracted
   wiring switches every cycle, on top of the 1.81 uA that the schematic draws.
 
-Both are listed in `signoff/pending` with the other open items: the
-extracted comparator's first decision from its DC operating point, the pump's
-forward bias at its first handovers, and the comparator's current against its
-budget. The real-number model, the sequencer's own bench, reset test and flow,
-two of the planted faults and the datasheet are not built yet, so their rows
-stand there too. The supply currents are the transistors' alone. d_cosim draws
-no current for the sequencer, whose share will come from the flow's power
-report.
+The model bench finds no break-even sleep time at any corner: a bank of
+8,000 kit flip-flops, whose p-wells make the 100 pF load, saves at most
+1.04 uA (fast) under -1.000 V of well bias, less than the generator draws
+to hold it. These are listed in `signoff/pending` with the other open
+items: the extracted comparator's first decision from its DC operating
+point, the pump's forward bias at its first handovers, and the comparator's
+current against its budget.
+
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions,
+characteristics over the three corners, timing, energy per wake and the
+integration rules.
 
 The results of the longer runs outside CI, including the five crossings of the
 supply, temperature and process ranges, are in `doc/design_notes.rst`.
@@ -115,11 +128,14 @@ GDS.
 |---|---|---|
 | Dead-time receiver of the clock generator fed ahead of its RC | tests/faults/clkgen_no_dead_time.patch | nbias, row clkgen_dead_time_rise |
 | Input-pair finger wired to the wrong input | tests/faults/comparator_swapped_finger.patch | nbias_comparator, LVS |
+| Both flying capacitors drawn and netlisted at half their size | tests/faults/pump_half_flying_capacitor.patch | nbias, row model_wakeup (the model's wake-up at slow) |
+| Clamp raised in the same cycle as pump_en falls | tests/faults/sequencer_clamp_same_cycle.patch | nbias, row sequencer_bench |
 
 ## Getting started
 
 You need the SKY130 kit under `PDK_ROOT`, ngspice, xschem, Icarus Verilog,
-Magic, Netgen, KLayout, Python 3 and the `signoff` command, which judges every figure of the
+Magic, Netgen, KLayout, Yosys, OpenROAD with its flow scripts under
+`FLOW_HOME`, Python 3 and the `signoff` command, which judges every figure of the
 specification. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that every item still failing is listed in `signoff/pending`.
 
@@ -149,11 +165,14 @@ bash .ci/run
 | spice/ | the top level nbias, its wire-load estimates and the pump's deep n-well diodes |
 | layout/ | Magic scripts of the pump core and the comparator, and the picture script |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks of the sign-off, block and crossing benches |
+| model/ | the real-number model, its sleep-wake run and the typical parameter file (see model/README.md) |
+| tb/ | the sequencer bench and reset test in Icarus (see tb/README.md) |
+| flow/ | the sequencer's stock OpenROAD flow: configuration, constraints and script |
+| benches/ | ngspice decks of the sign-off, block, crossing and model benches |
 | nbias/ | measurement code (numpy, scipy) |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the generator, the pump and the comparator, the locked limits and the pending list |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet, design review, design notes and plots |
 
 The longer runs that stay outside CI are make targets (`make longer`), and
 their results are kept in `doc/design_notes.rst`.
