@@ -140,41 +140,41 @@ typical only.
    * - Mean output in regulation
      - 1 uA load
      - -0.987 V
-     - -0.990 V
+     - -0.991 V
      - -0.993 V
      - -1.000 V +/- 60 mV
      - regulate
    * - Mean output over ten mismatch seeds
      - 1 uA load
-     - 
-     - -0.978 to -1.006 V
-     - 
+     -
+     - -0.979 to -1.005 V
+     -
      - -1.000 V +/- 60 mV
      - regulate, samples
    * - Output ripple, peak to peak
      - 1 uA load
-     - 18.3 mV
-     - 26.0 mV
-     - 34.2 mV
+     - 17.7 mV
+     - 27.2 mV
+     - 32.7 mV
      - 60 mV
      - regulate
    * - Supply current, regulating
      - 1 uA load
-     - 4.05 uA
-     - 4.22 uA
-     - 6.34 uA
+     - 3.84 uA
+     - 4.53 uA
+     - 5.87 uA
      - 6.5 uA at tt
      - regulate
    * - Supply current, regulating
      - no load
-     - 
+     -
      - 2.88 uA (unmet)
-     - 
+     -
      - 2 uA at tt, stretch
      - noload
    * - Supply current, power-down
      - EN low
-     - 
+     -
      - 0.28 nA
      - 48.9 nA
      - 50 nA at tt; 300 nA at fast, stretch
@@ -191,7 +191,7 @@ typical only.
      - 7.12 us
      - 4.52 us
      - 3.42 us
-     - 
+     -
      - wakeup
    * - Release, EN falling to within 50 mV of ground
      - no load
@@ -202,8 +202,8 @@ typical only.
      - release
    * - Output while VDD ramps in 10 us
      - RST_N and EN low
-     - 4.4 mV
-     - 2.3 mV
+     - 5.1 mV
+     - 2.6 mV
      - 1.6 mV
      - 50 mV
      - poweron
@@ -216,9 +216,9 @@ typical only.
      - comparator
    * - Least margin of any device to its rating
      - wake-up, regulation, release
-     - +278 mV
-     - +173 mV
-     - -1.69 mV (unmet)
+     - +279 mV
+     - +172 mV
+     - -1.68 mV (unmet)
      - 0 mV
      - stress
 
@@ -288,29 +288,29 @@ figures come from the model bench of ``signoff run signoff/nbias.toml``.
      - fast
      - From
    * - Wake-up
-     - @@wake_model_us:slow@@ us
-     - @@wake_model_us:tt@@ us
-     - @@wake_model_us:fast@@ us
+     - 6.43 us
+     - 3.98 us
+     - 2.98 us
      - model
    * - Wake-up
-     - @@wake_transistor_us:slow@@ us
-     - @@wake_transistor_us:tt@@ us
-     - @@wake_transistor_us:fast@@ us
+     - 6.65 us
+     - 4.14 us
+     - 3.10 us
      - transistors, model bench
    * - Energy per wake, EN rising to wake-up
-     - @@e_wake_nj:slow@@ nJ
-     - @@e_wake_nj:tt@@ nJ
-     - @@e_wake_nj:fast@@ nJ
+     - 0.242 nJ
+     - 0.235 nJ
+     - 0.264 nJ
      - model
    * - Leakage saving of 8,000 dfxtp_1, 0 V against -1.000 V
-     - @@bank_saving_ua:slow@@ uA
-     - @@bank_saving_ua:tt@@ uA
-     - @@bank_saving_ua:fast@@ uA
+     - -0.000005 uA
+     - 0.0021 uA
+     - 1.04 uA
      - transistors (kit cell layout, extracted)
    * - Supply current holding the wells, the bank's own leakage as load
-     - @@idd_hold_bank_ua:slow@@ uA
-     - @@idd_hold_bank_ua:tt@@ uA
-     - @@idd_hold_bank_ua:fast@@ uA
+     - 3.15 uA
+     - 3.33 uA
+     - 5.14 uA
      - model
 
 There is no break-even sleep time at any corner. The kit has no retention
@@ -339,27 +339,27 @@ of ``signoff run signoff/nbias.toml``.
      - Result
      - From
    * - Routing and DRC violations
-     - @@violations@@
+     - 0
      - flow
    * - Worst slack, slow and fast
-     - @@slack_slow_ns@@ ns, @@slack_fast_ns@@ ns
+     - 0.088 ns, 0.085 ns
      - flow, 5% derate
    * - Supply current, settled regulation
-     - @@idd_regulating_ua@@ uA
+     - 0.30 uA
      - flow power report, typical
    * - Supply current, settled power-down
-     - @@idd_powerdown_na@@ nA
+     - 5.3 nA
      - flow power report, typical
    * - Failed checks of the sequencer bench and reset test
-     - @@failures@@
+     - 0
      - Icarus, around the model
    * - Unknown outputs after reset
-     - @@unknown_outputs@@
+     - 0
      - Icarus
 
 d_cosim draws no current, so add the sequencer's current to the transistor
-figures: at tt, 4.22 + @@idd_regulating_ua@@ uA regulating with 1 uA of load
-and 0.28 + @@idd_powerdown_na@@ nA in power-down.
+figures: at tt, 4.53 + 0.30 uA regulating with 1 uA of load
+and 0.28 + 5.3 nA in power-down.
 
 Hold RST_N low for at least four CLK rising edges at power-up. clamp_on has no
 reset of its own, because RST_N must not turn the clamp on while a pump
@@ -438,7 +438,7 @@ What is not met
 
 These items stand in ``signoff/pending`` and CI prints them:
 
-- Overstress at the fast corner: the least margin is -1.69 mV, at rail nodes
+- Overstress at the fast corner: the least margin is -1.68 mV, at rail nodes
   held about 1 mV past a rail for over 1 ns at the 1.98 V supply.
 - Regulating current with no load, a stretch row: 2.88 uA against 2 uA.
 - No break-even sleep time, as above.

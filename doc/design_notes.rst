@@ -502,14 +502,15 @@ Sequencer drew 62.9 nA in settled power-down
    the clock parked (flow power report at typical).
    Fix: the park gate is the kit's or2_1 with CLK on its own input under
    synthesis, as the clock gate is the kit's dlclkp_1. The sequencer then
-   drew 4.75 nA in settled power-down.
+   drew 5.3 nA in settled power-down (flow bench in CI).
 
 Sequencer drew 0.68 uA in settled regulation
    Cause: in regulation the clock was gated but not parked, so CLK drove the
    park gate, its clock net and the clock gate's CLK pin every cycle.
    Fix: the clock is also parked once regulation has settled, and EN or
-   RST_N falling reopens it at once. The flow then gave 0.21 uA, most of it
-   go toggling its input buffer and the logic behind it.
+   RST_N falling reopens it at once. The flow bench in CI then gave
+   0.30 uA, most of it go toggling its input buffer and the logic behind
+   it.
 
 Reset release reached the flops unsynchronised
    Cause: RST_N's rising edge cleared the flops' asynchronous resets at any

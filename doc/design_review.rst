@@ -38,8 +38,8 @@ A case that is still open stands in ``signoff/pending``.
        mode has settled, and parks it ahead of that cell in both settled
        modes. The datasheet states its current from the flow's power report.
      - ``sequencer`` (no gated or parked clock edge in either settled mode)
-       and the ``flow`` bench's power report: 0.21 uA regulating and
-       4.75 nA in power-down at typical.
+       and the ``flow`` bench's power report: 0.30 uA regulating and
+       5.3 nA in power-down at typical.
    * - R3
      - With 34 mV of threshold error and a 42 mV swing below the threshold,
        the troughs at the fast corner reach -1.076 V and wake-up never ends.
@@ -115,7 +115,7 @@ A case that is still open stands in ``signoff/pending``.
      - ``sequencer``, which counts edges behind the OR gate, and the
        ``flow`` bench's power report. Synthesis first mapped the OR into a
        gate whose inverted CLK input toggled (62.9 nA); the OR is now the
-       kit's or2_1 and the sequencer draws 4.75 nA.
+       kit's or2_1 and the sequencer draws 5.3 nA.
    * - C2
      - A lower compensation capacitor enlarged by the 0.2 pF strip
        parasitic steps vfb to 0.469 V instead of 0.5 V when VREF connects.

@@ -51,32 +51,32 @@ schematic, the sequencer in d_cosim.
 
 | Figure | Run and bench | Limit | Result | Worst corner | From |
 |---|---|---|---|---|---|
-| Mean output in regulation, 1 uA | nbias, regulate | -1.000 V +/- 60 mV | -0.990 V at tt; -0.987 to -0.993 V over corners | slow | pump and comparator extracted, rest schematic |
-| Mean output, ten mismatch seeds | nbias, regulate | -1.000 V +/- 60 mV | -0.978 to -1.006 V | tt, sample 10 | pump and comparator extracted, rest schematic |
-| Output ripple, 1 uA | nbias, regulate | 60 mV | 34.2 mV | fast | pump and comparator extracted, rest schematic |
-| Supply current regulating, 1 uA | nbias, regulate | 6.5 uA | 4.22 uA | tt | pump and comparator extracted, rest schematic |
+| Mean output in regulation, 1 uA | nbias, regulate | -1.000 V +/- 60 mV | -0.991 V at tt; -0.987 to -0.993 V over corners | slow | pump and comparator extracted, rest schematic |
+| Mean output, ten mismatch seeds | nbias, regulate | -1.000 V +/- 60 mV | -0.979 to -1.005 V | tt, sample 10 | pump and comparator extracted, rest schematic |
+| Output ripple, 1 uA | nbias, regulate | 60 mV | 32.7 mV | fast | pump and comparator extracted, rest schematic |
+| Supply current regulating, 1 uA | nbias, regulate | 6.5 uA | 4.53 uA | tt | pump and comparator extracted, rest schematic |
 | Wake-up into -1.000 V +/- 60 mV, 1 uA | nbias, wakeup | 8 us | 6.65 us | slow | pump and comparator extracted, rest schematic |
 | Wake-up with the threshold moved +36 mV | nbias, wakeup | 8 us | 4.14 us | tt | pump and comparator extracted, rest schematic |
 | Release to within 50 mV of ground | nbias, release | 2 us | 0.79 us | fast | pump and comparator extracted, rest schematic |
-| Output during the supply ramp | nbias, poweron | 50 mV | 4.4 mV | slow | pump and comparator extracted, rest schematic |
+| Output during the supply ramp | nbias, poweron | 50 mV | 5.1 mV | slow | pump and comparator extracted, rest schematic |
 | Supply current in power-down | nbias, powerdown | 50 nA | 0.28 nA | tt | pump and comparator extracted, rest schematic |
-| Least margin to a device rating | nbias, stress | 0 mV | -1.69 mV at fast (unmet, listed); +173 mV at tt, +278 mV at slow | fast | pump and comparator extracted, rest schematic |
+| Least margin to a device rating | nbias, stress | 0 mV | -1.68 mV at fast (unmet, listed); +172 mV at tt, +279 mV at slow | fast | pump and comparator extracted, rest schematic |
 | Comparator, 1 mV at 0 V, in the generator | nbias, comparator | 20 ns | 14.33 ns | slow | comparator extracted |
 | Comparator, 1 mV at 0 V, alone | nbias_comparator, resolve | 20 ns | 14.32 ns | slow | extracted |
 | Pump charge per transfer into -1.0 V | nbias_pump, transfer | 0.66 to 2.4 pC | 0.739 to 1.481 pC | slow | extracted |
 | Pump phase dead time, both CLK edges | nbias, nbias_clkgen_timing | 0.4 ns | 0.72 ns | fast | pump extracted, clock generator schematic |
 | Power-down current, stretch | nbias, powerdown | 300 nA | 48.9 nA | fast | pump and comparator extracted, rest schematic |
 | Regulating current with no load, stretch | nbias, noload | 2 uA | 2.88 uA (unmet, listed) | tt | pump and comparator extracted, rest schematic |
-| Wake-up, model against transistors | nbias, model | 15% | @@wake_error_pct@@ | @@wake_error_corner@@ | model; transistors with pump and comparator extracted |
-| Wake-up in the model | nbias, model | 8 us | @@wake_model_us@@ | slow | model |
-| Failed checks, sequencer bench and reset test | nbias, sequencer | 0 | @@failures@@ | | Icarus, around the model |
-| Unknown outputs after reset | nbias, sequencer | 0 | @@unknown_outputs@@ | | Icarus |
-| Routing and DRC violations of the sequencer | nbias, flow | 0 | @@violations@@ | | OpenROAD flow |
-| Sequencer worst slack, 5% derate | nbias, flow | 0 ns | @@slack_slow_ns@@ ns slow, @@slack_fast_ns@@ ns fast | | OpenROAD flow |
+| Wake-up, model against transistors | nbias, model | 15% | 3.9% | tt | model; transistors with pump and comparator extracted |
+| Wake-up in the model | nbias, model | 8 us | 6.43 us | slow | model |
+| Failed checks, sequencer bench and reset test | nbias, sequencer | 0 | 0 | | Icarus, around the model |
+| Unknown outputs after reset | nbias, sequencer | 0 | 0 | | Icarus |
+| Routing and DRC violations of the sequencer | nbias, flow | 0 | 0 | | OpenROAD flow |
+| Sequencer worst slack, 5% derate | nbias, flow | 0 ns | 0.088 ns slow, 0.085 ns fast | | OpenROAD flow |
 
 The supply currents are the transistors' alone, since d_cosim draws no
-current. The flow's power report at typical adds @@idd_regulating_ua@@ uA for the
-sequencer in settled regulation and @@idd_powerdown_na@@ nA in settled power-down.
+current. The flow's power report at typical adds 0.30 uA for the
+sequencer in settled regulation and 5.3 nA in settled power-down.
 
 `powerdown` also prints the current of each block. At the fast corner the
 comparator takes 43.3 nA of the 48.9 nA (its tail switch 27 nA) and the clock
