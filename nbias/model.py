@@ -291,10 +291,7 @@ def run_transistors(work, header, netlist):
     simulate("wakeup", os.path.join(ROOT, "benches/model/wakeup.sp"), work, header, netlist)
     path = os.path.join(work, "wakeup", "wakeup.raw")
     vectors = rawfile.read(path)
-    time_s = rawfile.vector(vectors, "time", path)
-    output = rawfile.vector(vectors, "v(vneg)", path)
-    enabled = post.enable_edge(vectors, "rising")
-    return measure.settle_time(time_s, output, post.TARGET_V, post.WAKE_BAND_V, enabled) * 1e6
+    return post.wake_time(vectors, post.enable_edge(vectors, "rising")) * 1e6
 
 
 def report(figures, source=""):

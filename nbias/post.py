@@ -51,6 +51,13 @@ def regulate(vectors):
     }
 
 
+def wake_time(vectors, enabled):
+    """Time from EN rising until the output stays within the wake-up band of the target."""
+    time = rawfile.vector(vectors, "time")
+    output = rawfile.vector(vectors, "v(vneg)")
+    return measure.settle_time(time, output, TARGET_V, WAKE_BAND_V, enabled)
+
+
 def wakeup(vectors):
     time = rawfile.vector(vectors, "time")
     output = rawfile.vector(vectors, "v(vneg)")
@@ -59,7 +66,7 @@ def wakeup(vectors):
     # Report READY first, so a run that never settles still shows it
     report(ready_figures(vectors, enabled))
 
-    settled = measure.settle_time(time, output, TARGET_V, WAKE_BAND_V, enabled)
+    settled = wake_time(vectors, enabled)
     after = time >= enabled + settled
     return {
         "t_wake_us": 1e6 * settled,
