@@ -7,9 +7,14 @@ SEQUENCER := build/rtl/nbias_sequencer.vvp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/nbias_*.tcl))
 PYTHON ?= python3
+VENV := build/venv
+
+# Put the project's Python environment ahead of the system's
+# signoff runs each bench's post command as python3 from PATH, and the system's has no scipy.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists rtl layout test signoff check pending plots clean
+.PHONY: all netlists rtl layout test signoff check pending plots clean venv
 all: netlists rtl layout
 
 netlists: $(NETLISTS)
@@ -39,8 +44,16 @@ $(SEQUENCER): rtl/nbias_sequencer.sv rtl/nbias_sequencer_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s nbias_sequencer_cosim $^
 
+# Make the Python environment
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 # Run the measurement tests
-test:
+test: venv
 	$(PYTHON) -m pytest -v tests
 
 # Run every sign-off configuration
@@ -67,7 +80,7 @@ clean:
 # The PNG files doc/wakeup.png, doc/ripple.png and doc/timing.png are written by this target.
 RUN := signoff sim signoff/nbias.toml
 DEMO := build/signoff/nbias.sim.plots/spec
-plots: all
+plots: all venv
 	$(RUN) wakeup regulate release --corner tt --samples 0 --out build/signoff/nbias.sim.plots
 	$(PYTHON) -m nbias.plot $(DEMO)/wakeup/tt/wakeup.raw $(DEMO)/regulate/tt/regulate.raw doc/wakeup.png doc/ripple.png
 	$(PYTHON) -m nbias.plot timing $(DEMO)/wakeup/tt/wakeup.raw $(DEMO)/release/tt/release.raw doc/timing.png
@@ -84,7 +97,8 @@ doc/%_layout.png: build/gds/%.gds layout/render.py
 # Run the longer checks outside CI
 # Each log lands in build/runs; doc/design_notes.rst records the results, failures too.
 LONGER := wakeup-slow wakeup-fast stress-slow stress-fast wakeup-fast-mismatch \
-          release-reset wakeup-no-reference comparator-offset stress-fast-cold crossings
+          release-reset wakeup-no-reference wakeup-during-release comparator-offset \
+          comparator-first-offset poweron-fast-1ms stress-fast-cold crossings
 .PHONY: longer $(LONGER)
 longer: $(LONGER)
 
@@ -105,6 +119,22 @@ release-reset: all | build/runs
 
 wakeup-no-reference: all | build/runs
 	$(RUN) wakeup --corner tt --at vref=0 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
+
+# Drop EN at 9 us and raise it again 0.5 us later, in the middle of the release
+wakeup-during-release: all | build/runs
+	$(RUN) wakeup --corner slow --at release_at=9e-6 --at rewake_at=9.5e-6 --at stop_time=20e-6 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
+
+# Ramp the supply over 1 ms at the fast corner
+# The run needs about 40 minutes of one core, past the poweron bench's time-out of 20.
+poweron-fast-1ms: all | build/runs
+	$(RUN) poweron --corner fast --at supply_ramp=1m --out build/signoff/$@ 2>&1 | tee build/runs/$@.log
+
+# Bisect the extracted comparator's first-decision offsets
+comparator-first-offset: all | build/runs
+	for corner in tt slow fast; do \
+	  signoff sim signoff/nbias_comparator.toml nbias_comparator_first_offset --corner $$corner \
+	    --out build/signoff/$@-$$corner 2>&1 | tee build/runs/$@-$$corner.log; \
+	done
 
 comparator-offset: all | build/runs
 	signoff sim benches/blocks/blocks.toml nbias_comparator_offset --corner tt --samples 10 --out build/signoff/$@ 2>&1 | tee build/runs/$@.log

@@ -25,10 +25,14 @@ xdut vdd 0 vref clk rst_n en ready vneg nbias
 xready_load ready 0 0 bench_supply bench_supply ready_bar sky130_fd_sc_hd__inv_1
 
 * Load the wells
-cwell vneg 0 100p
+.param well_capacitance=100p
+cwell vneg 0 {well_capacitance}
 * Clear the diode's internal series resistance, which the kit sets near 1e-12 ohm
 * and which makes ngspice give a garbage junction current
 xwell vneg 0 sky130_fd_pr__diode_pw2nd_05v5 area=1000 perim=130 rs_int=0
-* Start the leakage once the reset has clamped the output
-* A leakage sink with the output unbiased would charge it above ground.
-iload 0 vneg pwl(0 0 300n 0 400n {iload})
+* Scale the leakage with the supply, and start it once the reset has clamped the output
+* The well junctions that the sink stands for are reverse-biased by the supply itself, so
+* while the supply ramps they leak in proportion. A bench that starts at full supply holds
+* the sink off until 300 ns, because a sink on the output unclamped at the operating point
+* would charge it above ground.
+bload 0 vneg i = {iload} * v(vdd) / {vdd} * (({supply_start} < {vdd}) ? 1 : min(max((time - 300e-9) / 100e-9, 0), 1))

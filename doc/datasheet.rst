@@ -391,16 +391,27 @@ Integration rules
        length given under `Sequencer`_.
      - RST_N stops the pump at once and turns the clamp on two cycles later,
        so a pump cycle already under way completes first.
-   * - Load VNEG with at most 100 pF of well capacitance and 0 to 1 uA of
+   * - Load VNEG with 50 to 110 pF of well capacitance and 0 to 1 uA of
        leakage into VNEG, and nothing that sources current out of it.
-     - Wake-up, ripple and the regulating current were simulated with this
-       load; a larger capacitance slows wake-up in proportion.
+     - READY rises at the first skip after at least 8 enabled pump cycles.
+       A well below 50 pF reaches its threshold in too few cycles at fast,
+       and READY then stays low (the model at fast still raises it at
+       30 pF). A well above 110 pF wakes in more than 8 us at slow (the
+       model gives 6.98 us at 110 pF). Every sign-off row runs with 100 pF,
+       and the row wakeup_smallest_well with 50 pF at fast.
    * - Put the retention registers' p-wells in deep n-well tied to VDD,
        with their VNB pins and p-well taps on VNEG and no other tap to
        ground.
      - Only isolated wells can go below ground. The p-well to deep n-well
        junction then sees VDD + 1.06 V, at most 3.04 V, within its 5.0 V
        rating; a p-well tap to ground shorts VNEG.
+   * - Check the registers' own devices against their ratings with the well
+       bias applied.
+     - With VNEG at -1.06 V and VDD at 1.98 V, an NMOS of a register whose
+       drain sits at VDD holds 3.04 V from drain to body, and its gate holds
+       up to 3.04 V to its body. That is more than the 1.98 V used for this
+       macro's own thin-oxide devices, so the registers' cells must be rated
+       for it in your process documentation, or the bias must be limited.
 
 Layout
 ------

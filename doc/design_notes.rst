@@ -257,6 +257,16 @@ First decision of the extracted comparator (open)
    coupled quad of the input pair, whose xa and xb wiring can be mirror
    images, is the next step.
 
+   Measured since, with the comparator benches reading each decision
+   against vfb - vzero (``nbias_comparator_first_offset``, extracted, no
+   mismatch): the first decision after power-down needs +1.61 mV at tt,
+   +3.41 mV at slow and +0.93 mV at fast, a strobe after three idle cycles
+   +0.57, +0.36 and +0.88 mV, and the third of a run of back-to-back
+   decisions +0.08, +0.13 and +0.39 mV. The idle strobe of the hold mode
+   therefore decides right at 1 mV at every corner, and only the first
+   decision after power-down misses, which fails the ``comparator`` and
+   ``resolve`` rows at tt and slow (listed).
+
 
 Keeper of the comparator's latch kicked below ground
    Cause: with the extracted comparator in ``stress`` at fast, stateb was
@@ -412,7 +422,9 @@ Power-on bench forward-biased the clamp's body junction
    Cause: the first ``nbias_clamp_poweron`` bench kept a 1 uA leakage sink
    into VNEG with VDD at 0 V, which drove VNEG up to 0.73 V. The junctions
    that the sink stands for have no bias while the supply ramps.
-   Fix: the power-on benches carry no leakage sink.
+   Fix, then: the power-on benches carried no leakage sink. That left the
+   startup row unable to fail (see "Startup row could not fail"), and both
+   power-on benches now carry a sink that scales with the supply.
 
 Supply current read two microamps high
    Cause: the benches powered their own clock driver, a kit buf_4, from the
@@ -495,6 +507,123 @@ READY rose with the reference missing after 620 cycles
    present reference always ramps from ground. READY now stays low for all
    3,000 cycles of the bench's missing-reference case, and the longest wait
    for READY in the bench fell from 377 to 55 cycles.
+
+Comparator figure blind to its input
+   Cause: the comparator's measurement took the first edge of go within
+   50 ns of each evaluation and dropped an evaluation where go did not
+   move, and never read vfb. Fed inverted decisions, or only 2 of 15, it
+   gave the same delay.
+   Fix: each evaluation's expected decision comes from vfb - vzero at the
+   comparator clock's rising edge (go high when vfb is above vzero), go is
+   read at a logic level at the end of the evaluation, and a wrong or
+   missing decision counts as unresolved over the whole 100 ns. The post
+   prints decisions_wrong. ``tests/test_post.py`` feeds it correct,
+   inverted and missing decisions.
+
+Startup row could not fail
+   Cause: ``poweron`` had no leakage sink, and the d_cosim bridges read
+   their inputs at 35% and 65% of the final supply, so the sequencer saw
+   no CLK until 6.5 us into a 10 us ramp. The clamp gate had no drive
+   until the level shifter's thick PMOS conducted, so VNEG was unclamped
+   for most of the ramp.
+   Fix: the sink scales with the supply, the bridges read at fixed levels
+   of 0.175 and 0.325 V, and two 5 x 5 um MIM capacitors (gate to VDD,
+   gate_b to VNEG) bring the level shifter up with the clamp on. ``poweron``
+   gives 9.7 mV at tt, 18.7 mV at slow and 5.6 mV at fast.
+
+Output lifted during a slow supply ramp (open)
+   Cause: the thick-oxide clamp conducts only above about 0.5 V of supply,
+   while the sink, scaled with the supply, charges 100 pF from the start.
+   A 100 us ramp at fast gives 32.2 mV, a 300 us ramp 74.5 mV at 0.50 V of
+   supply, and a 1 ms ramp (``make poweron-fast-1ms``) passed 50 mV at about
+   0.2 V of supply and stopped on a time step too small at 145 us. The
+   kit's native 3.3 V NMOS was rejected as a second clamp, since its
+   threshold of about -0.02 V at tt would let it conduct in regulation with
+   its gate at VNEG.
+   Fix: none yet; listed as poweron_slow_ramp.
+
+Prescaler stuck in the strobe state
+   Cause: the first prescaler held each slave node with a weak keeper
+   inverter (L = 1 um), about as strong as the hvt PMOS writing through the
+   slave gate. slave1 settled at 0.61 V, the state never left the strobe,
+   and in hold the first gate stayed open and the pump ran every cycle
+   (``nbias_clkgen_hold`` at tt).
+   Fix: clocked feedback in place of the keepers (next note).
+
+Dynamic prescaler nodes held past the rails
+   Cause: when the prescale clock turned a master gate off, the channel
+   charge of its conducting device landed on the floating master node, which
+   sat at -0.20 V and 1.95 V for the whole 50 ns low half at tt.
+   Fix: both flip-flops are static latches with clocked feedback, so the
+   prescaler has no dynamic stage. This costs current (see "Prescaler
+   current over its budget").
+
+Gated enables held 1 mV past VDD at fast
+   Cause: compare, window_enable and strobe_enable, driven through
+   transmission gates, took the kicks of cclk_n and CLK and stayed 1.0 to
+   1.2 mV above VDD for 1 ns or more (internal nodes of the clock generator
+   saved at fast over 3.3 us).
+   Fix: compare_on buffers the comparator clock gate's NMOS, and minimum
+   inverters isolate the gate enables. The worst node is now strobe_enable
+   at 0.5 mV.
+
+Prescaler current over its budget (open)
+   Cause: with two static flip-flops one of them changes state every cycle,
+   and an idle cycle takes 24 fC at tt: 10.6 fC in the flip-flops, 9.8 fC
+   in the state logic and 5.9 fC in the prescale clock's inverter. The
+   clock generator draws 0.238 uA between strobes at tt against the
+   0.15 uA of the hold budget (``nbias_clkgen_hold``), 0.198 uA at slow
+   and 0.320 uA at fast. Outside hold its two latches on cclk add about
+   0.09 uA to the ungated current.
+   Fix: none yet; listed. A counter of two TSPC stages whose input order
+   leaves no stack node floating is the next attempt.
+
+Rising bottom plate does not lead at the plates (open)
+   Cause: the dead time of 0.8 ns at ph1 and ph2 is used up at the plates,
+   because the rising plate's current-limited driver starts about 0.8 ns
+   after the falling plate's. Read from the rising plate leaving 10% of the
+   supply to the falling one leaving 90% (``nbias_clkgen_timing``,
+   plate_lead_rise_ns and plate_lead_fall_ns), the lead is -0.05 ns at tt
+   and +0.02 to +0.03 ns at fast; the planted fault gives -0.53 ns. A dead-
+   time resistor of twice the length gave +0.27 ns in the block bench only.
+   Fix: none yet; the dead-time rows still read ph1 and ph2, and the plate
+   figures are printed beside them and listed as review:plate_lead. A
+   longer dead-time resistor needs the pump's charge, ``stress`` and
+   ``regulate`` rerun, since both plates are then high together for longer.
+
+READY never rose into a small well
+   Cause: READY needed 20 enabled pump cycles before the first skip, and a
+   smaller well reaches its threshold sooner. With less than about 74 pF
+   on VNEG at fast (53 pF at tt, 31 pF at slow) every wake was judged short
+   and READY stayed low.
+   Fix: READY needs 8 enabled pump cycles before the first skip. The model
+   at the fast corner's parameters raises READY down to 30 pF and misses it
+   at 25 pF; a wake into 50 pF runs about 13 pumped cycles there, and with
+   the reference missing the first skip still comes after one cycle. The
+   stated load range is 50 to 110 pF (the model at slow wakes in 6.98 us
+   into 110 pF). The sequencer bench wakes into 50 and 110 pF, and the row
+   ``wakeup_smallest_well`` wakes the transistors into 50 pF at fast.
+
+Clamp rose one cycle early after RST_N in settled hold
+   Cause: RST_N unparks a clock parked high, and with CLK low that makes a
+   falling edge at the same instant as RST_N cleared pump_next, so
+   pump_requested could sample the cleared value while the clock
+   generator's latch still took the cycle. The final netlist on the kit's
+   zero-delay cell models gave 10 failed checks over RST_N pulses started
+   every 2.5 ns of the cycle (``tb/netlist.sh``); the RTL bench did not
+   show it.
+   Fix: pump_next is cleared at a rising edge only, from RST_N as well as
+   from the synchronised reset, so it is known from the first edge of the
+   power-up reset. The netlist test gives 0 failures with zero-delay and
+   unit-delay flops, and pump_en itself still clears at once.
+
+Flow's power report clocked the parked sequencer
+   Cause: ``flow/power.tcl`` passed CLK through the park gate in settled
+   regulation, which the RTL parks, and reported 0.30 uA.
+   Fix: the report holds the park gate's output high in both settled
+   modes. The sequencer draws 62.5 nA in settled hold (most of it go
+   toggling its input buffer once a strobe) and 5.2 nA in settled
+   power-down at typical.
 
 Sequencer drew 62.9 nA in settled power-down
    Cause: synthesis mapped the clock's park gate CLK | park into a nand2b
@@ -654,6 +783,15 @@ schematic.
      - Mean output -0.995 V with 7.4 mV sigma, means from -1.018 to
        -0.975 V, lowest and highest output -1.029 and -0.964 V; none outside
        -1.000 V +/- 60 mV. Met.
+   * - ``make wakeup-during-release``
+     - ``wakeup`` at the slow corner with EN falling at 9 us, from
+       regulation, and rising again 0.5 us later, in the middle of the
+       release (F11)
+     - The second wake waits through the drain and the clamp record and
+       enters the band 7.29 us after EN rises again, against 8 us and the
+       7.7 us estimated in review; READY at 7.82 us. Met, so the path was
+       not shortened. Run before the hold mode, which does not act on
+       this path.
 
 Crossings
 ---------

@@ -6,7 +6,9 @@ concrete cases by hand through the plan at its worst corner, with real loads,
 and reported only faults that could be shown. No simulation was run in the
 review. A second reading of the plan later added cases C1 and C2, and a
 review of the first cut, run whole in sign-off and at the crossings of the
-specification's ranges, added F1 to F5. The table
+specification's ranges, added F1 to F5. A review of the whole specification
+as built added F6 to F11, and a review of the plan's hold mode added H2, H3
+and H5. The table
 keeps each failing case, its severity, the fix and the run that covers it.
 A case that is still open stands in ``signoff/pending``.
 
@@ -152,8 +154,9 @@ A case that is still open stands in ``signoff/pending``.
        tt and 745 mV at slow (held 1 ns). The kit's junction model gives
        3.7 fC and 0.9 fC injected over the whole wake-up, under 0.4% of
        one 1.1 pC transfer, so it is recorded, not cured.
-     - The ``forward`` ranking of ``stress`` at every corner, and
-       ``signoff/pending`` (review:pump_forward_bias).
+     - The ``forward`` ranking of ``stress`` at every corner. The
+       injected charge is the quantity that the finding asked for, so the
+       case is closed as quantified.
    * - F3
      - Comparator offset sigma 7.0 mV against 4 mV, so fifty seeds of
        ``regulate`` at fast put the worst mean 7 mV inside -0.94 V.
@@ -179,3 +182,124 @@ A case that is still open stands in ``signoff/pending``.
      - One pump, the held level as a parameter and a loop with
        ``alterparam``, 55 lines.
      - ``nbias_pump_charge`` in ``make blocks``.
+   * - F6
+     - READY never rises with less than about 74 pF on VNEG at fast (53 pF
+       at tt, 31 pF at slow): it needs 20 pump cycles before the first skip,
+       and a smaller well skips sooner, so every wake is judged short.
+     - serious
+     - READY needs 8 enabled pump cycles before the first skip; a missing
+       reference still skips after one. The stated well capacitance is 50
+       to 110 pF. The model at fast raises READY down to 30 pF.
+     - ``sequencer`` (wakes into 50 and 110 pF and the missing reference at
+       the tt, slow and fast parameters) and the row
+       ``wakeup_smallest_well`` (transistors, 50 pF, fast).
+   * - F7
+     - The comparator's measurement never read vfb: fed inverted decisions,
+       or only 2 of 15, it gave the same delay.
+     - serious
+     - Each evaluation's expected decision comes from vfb - vzero, a wrong
+       or missing decision counts as unresolved over its 100 ns, and the
+       post prints decisions_wrong. The benches cover back-to-back
+       decisions, strobes after three idle cycles and the first decision
+       after power-down, with the pump running in ``comparator``. The
+       extracted comparator's first decision after power-down goes the
+       wrong way at +1 mV at tt and slow (offset +1.61 and +3.41 mV), so
+       both rows are listed; its idle strobes are right at every corner.
+     - ``tests/test_post.py``, ``comparator`` and ``resolve`` at every
+       corner, and ``nbias_comparator_first_offset`` in
+       ``signoff/nbias_comparator.toml``.
+   * - F8
+     - The startup row could not fail: ``poweron`` had no leakage sink, and
+       the bridges' thresholds followed the final VDD, so the sequencer saw
+       no CLK until about 6.5 us of a 10 us ramp, with 1 uA unclamped.
+     - serious
+     - A sink scaled with the supply, bridges reading at fixed levels of
+       0.175 and 0.325 V, and MIM capacitors that bring the level shifter
+       up with the clamp on. The 10 us ramp gives at most 18.7 mV (slow).
+       Ramps of 300 us and longer at fast still lift VNEG past 50 mV below
+       about 0.5 V of supply, where the thick clamp cannot conduct (listed
+       as poweron_slow_ramp).
+     - ``poweron`` (row ``startup``) at every corner and ``make
+       poweron-fast-1ms``.
+   * - F9
+     - Nothing checked that READY comes with the output at its target: a
+       sequencer raising READY on the 20th pumped cycle, with VNEG at
+       -0.57 V, passed the bench and the reset test.
+     - serious
+     - The sequencer bench checks VNEG against -1.000 V +/- 60 mV at every
+       READY rise.
+     - ``sequencer``, and the planted fault
+       ``tests/faults/sequencer_ready_early.patch``, which it catches with
+       249 failed checks.
+   * - F10
+     - The model's divider ratio and comparator offset were pinned by no
+       test, since the cases used a null of -1.0 V and no offset.
+     - moderate
+     - A case with a null of -0.98 V, +10 mV of offset, a sloped pump table
+       and handovers of 8 and 14 ns, whose regulated mean is worked out by
+       hand (-0.9696 V; the model gives -0.9698 V).
+     - ``tests/test_model.py``, case ``model_offset_null``.
+   * - F11
+     - Smaller findings: EN rising again during a release at slow, estimated
+       at 7.7 us; ``powerdown`` never passed through a release; the
+       comparator bench held the pump off; the dead time was read at ph1
+       and ph2, not at the plates; the flow's power report clocked the
+       parked sequencer; pump_requested has no reset; two stale comments;
+       the datasheet did not state what the registers' own devices hold.
+     - smaller
+     - ``make wakeup-during-release``: 7.29 us at slow, met, so the path is
+       unchanged. ``powerdown`` now releases from regulation first, and
+       ``comparator`` runs the pump. The dead time is read at the bottom
+       plates.
+       The power report parks the clock in both settled modes (62.5 nA in
+       hold). pump_next clears at a rising edge only, since the routed
+       netlist showed RST_N in settled hold racing it. The comments are
+       corrected, and the datasheet states the 3.04 V that the registers'
+       NMOS hold from drain to body.
+     - ``make wakeup-during-release``, ``powerdown``, ``comparator``,
+       ``nbias_clkgen_timing``, ``flow`` (row ``sequencer_netlist``).
+   * - H2
+     - The first hold budget was far too low: returning to every cycle at
+       each burst gives a comparator duty of 0.17 to 0.49, and a ripple
+       counter of kit flops costs 0.68 uA at 1.8 V.
+     - serious
+     - A fixed strobe every fourth cycle in settled regulation from a
+       prescaler of own devices in nbias_clkgen; the model runs the same
+       rule, and the break-even counts the sequencer's current.
+     - The model bench (comparator_duty, idd_hold_bank_ua at every corner),
+       ``noload`` (row ``supply_noload``) and ``regulate`` at tt, and
+       ``nbias_clkgen_hold`` (row ``clkgen_hold_idle_current``, 0.238 uA
+       between strobes against 0.15 uA, listed).
+   * - H3
+     - With strobes up to 16 cycles apart, a 0 to 1.2 uA load step droops
+       20 mV before the next strobe and the output reaches -0.930 V with
+       the full threshold error.
+     - serious
+     - Strobes every fourth cycle, 4.8 mV of droop by estimate.
+     - ``loadstep`` at every corner: the 1 uA sink steps on four times,
+       each one cycle later in the strobe sequence, and the row
+       ``loadstep`` holds the output within 60 mV of -1.000 V.
+   * - H5
+     - A strobe enable that changes on the CLK falling edge, as bias_en
+       does, leaves a 1 to 3 ns comparator clock pulse at the end of every
+       skipping strobe.
+     - serious
+     - Two windows in nbias_clkgen: the first gate passes only the strobe's
+       high half and changes while CLK is low, and a second gate whose
+       compare latch changes only while CLK is high passes the comparator
+       clock, so each strobe is one whole low half whatever the phase at
+       which hold moves.
+     - ``nbias_clkgen_hold`` at every corner: one comparator clock pulse
+       per four-cycle window, none shorter than 45 ns, no phase or gate
+       edge between strobes, hold moved at both CLK levels and near both
+       edges.
+   * - H4
+     - The stress check read forward bias only on NMOS n+ junctions and
+       assumed every deep n-well at VDD.
+     - serious
+     - Every p+ to n-well junction, every kit diode and every p-well to
+       deep n-well junction, with the deep n-well read from the netlist's
+       pw2dn diodes; a p-well with none fails the check. It newly shows the
+       pump's ground-switch p+ drain 304 mV above its bulk-selector well at
+       tt (held 1 ns).
+     - ``tests/test_stress.py`` and ``stress`` at every corner.

@@ -17,7 +17,7 @@ set park_output [get_pins -of_objects [get_nets -of_objects $gate_clock] -filter
 set park_gate [get_cells -of_objects $park_output]
 
 # Check that CLK reaches the park gate alone
-# Settled power-down holds the park gate's output high, so a cell between CLK and
+# Both settled modes hold the park gate's output high, so a cell between CLK and
 # that gate would toggle unseen by this report.
 set clock_loads [get_pins -of_objects [get_nets CLK] -filter "direction == input"]
 if { [llength $clock_loads] != 1 || [get_cells -of_objects $clock_loads] != $park_gate } {
@@ -49,25 +49,24 @@ proc report_mode { mode } {
 }
 
 # Stop every register in both modes
-# Each mode has settled, so the gate's output and every register output hold.
-# OpenSTA would otherwise give the gated clock the clock's rate and let data
-# activity pass each register from D to Q.
+# Each mode has settled, so the park gate holds its output high while CLK still
+# toggles at its input, and the clock gate's output and every register output
+# hold. OpenSTA would otherwise give the gated clock the clock's rate and let
+# data activity pass each register from D to Q.
 set held_pins [concat [list $gate_output] [all_registers -output_pins]]
 set_power_activity -pins $held_pins -activity 0
+set_power_activity -pins $park_output -activity 0 -duty 1
 
-# Set settled regulation
-# CLK runs at 10 MHz through the park gate up to the clock gate, which OpenSTA
-# takes from the clock. EN and RST_N are high. go changes at most once a cycle,
-# since the comparator decides once a cycle, so its activity is 1.
+# Set settled hold
+# EN and RST_N are high. The comparator decides on every fourth cycle only, so
+# go changes at most once in four cycles.
 set_power_activity -input_ports {EN RST_N} -activity 0 -duty 1
-set_power_activity -input_ports go -activity 1 -duty 0.5
-report_mode regulating
+set_power_activity -input_ports go -activity 0.25 -duty 0.5
+report_mode hold
 
 # Set settled power-down
-# The park gate holds its output high while CLK still toggles at its input.
 # EN is low, RST_N high, and go low with the comparator held in reset.
 set_power_activity -input_ports EN -activity 0 -duty 0
 set_power_activity -input_ports RST_N -activity 0 -duty 1
 set_power_activity -input_ports go -activity 0 -duty 0
-set_power_activity -pins $park_output -activity 0 -duty 1
 report_mode powerdown

@@ -56,7 +56,15 @@ echo "flow: power at typical"
 RESULTS_DIR=$results REPORTS_DIR=$reports TYPICAL_LIBRARY=$typical_library \
     openroad -no_init -exit "$root/flow/power.tcl" > "$logs/7_power.log" 2>&1 \
     || fail "the power report stopped, see $logs/7_power.log"
-grep -E '^(clock path|regulating|powerdown):' "$logs/7_power.log" | sed 's/^/flow: /'
+grep -E '^(clock path|hold|powerdown):' "$logs/7_power.log" | sed 's/^/flow: /'
+
+# Simulate the final netlist with the kit's cell models
+# RST_N pulses from settled hold at every point of the cycle, with the shared timing checks.
+echo "flow: netlist reset test"
+bash "$root/tb/netlist.sh" "$results/6_final.v" "$run/netlist" > "$logs/8_netlist.log" 2>&1 \
+    || fail "the netlist reset test stopped, see $logs/8_netlist.log"
+netlist_failures=$(read_number "$logs/8_netlist.log" '^netlist_failures = ([0-9]+)$')
+echo "flow: netlist reset test, $netlist_failures failed checks"
 
 # Check that nothing was written beside the kit or the flow
 changed=$(find "$FLOW_HOME" "$PDK_ROOT" -xdev -newer "$stamp" -print -quit)
@@ -101,8 +109,8 @@ physical=$(awk '/^ *(Fill|Tap) cell /{count += $3} END {print count + 0}' "$logs
 
 # Read the typical supply current of each settled mode
 # Divide the power by the typical library's 1.80 V.
-regulating=$(read_number "$reports/6_power_typical.rpt" '^regulating total (\S+) W$')
-powerdown=$(read_number "$reports/6_power_typical.rpt" '^powerdown total (\S+) W$')
+hold_power=$(read_number "$reports/6_power_typical.rpt" '^hold total (\S+) W$')
+powerdown_power=$(read_number "$reports/6_power_typical.rpt" '^powerdown total (\S+) W$')
 
 # Print the figures
 awk -v die="$die" -v units="$units" 'BEGIN { split(die, size, " ");
@@ -111,5 +119,6 @@ echo "cells = $((cells - physical))"
 echo "violations = $((drc + antenna_nets + antenna_pins + slew + capacitance + fanout))"
 echo "slack_slow_ns = $slack_slow"
 echo "slack_fast_ns = $slack_fast"
-awk -v power="$regulating" 'BEGIN { printf "idd_regulating_ua = %.4f\n", power / 1.8 * 1e6 }'
-awk -v power="$powerdown" 'BEGIN { printf "idd_powerdown_na = %.3f\n", power / 1.8 * 1e9 }'
+awk -v power="$hold_power" 'BEGIN { printf "idd_hold_na = %.3f\n", power / 1.8 * 1e9 }'
+awk -v power="$powerdown_power" 'BEGIN { printf "idd_powerdown_na = %.3f\n", power / 1.8 * 1e9 }'
+echo "netlist_failures = $netlist_failures"

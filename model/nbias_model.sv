@@ -14,9 +14,9 @@ module nbias_model (
 );
 
     localparam real STEP_NS          = 1.0;
-    localparam real LOAD_CAPACITANCE = 100e-12;
     localparam int  LEVELS           = 5;
-    localparam int  PARAMETERS       = 29;
+    localparam int  PARAMETERS       = 30;
+    localparam int  STROBE_CYCLES    = 4;
 
     // Block parameters, in the units that their names carry
     real vdd_v;
@@ -26,12 +26,13 @@ module nbias_model (
     real pump_powerdown_na;
     real pump_handover_rise_ns;
     real pump_handover_fall_ns;
-    real clkgen_ungated_ua;
+    real clkgen_strobe_pc;
     real clkgen_cycle_pc;
+    real clkgen_hold_na;
     real clkgen_powerdown_na;
     real comparator_offset_mv;
     real comparator_delay_ns;
-    real comparator_ua;
+    real comparator_decision_pc;
     real comparator_powerdown_na;
     real divider_null_v;
     real divider_current_ua;
@@ -41,6 +42,10 @@ module nbias_model (
     real clamp_released_na;
     real clamp_powerdown_na;
 
+    // Well capacitance, F
+    // 100 pF unless +well_capacitance_pf=N is given; a bench may also set it while it runs.
+    real well_capacitance;
+
     // Derived block figures
     real divider_ratio;
     real divider_resistance;
@@ -49,9 +54,13 @@ module nbias_model (
     logic clamp_on;
     logic bias_en;
     logic pump_en;
+    logic hold;
     logic go;
     logic gate_enable;
     logic cycle_enabled;
+    logic strobe;
+    int   prescaler;
+    int   decisions;
     real  step_charge;
     bit   found [0:PARAMETERS-1];
 
@@ -63,7 +72,8 @@ module nbias_model (
         .clamp_on (clamp_on),
         .bias_en  (bias_en),
         .pump_en  (pump_en),
-        .READY    (READY)
+        .READY    (READY),
+        .hold     (hold)
     );
 
     // Read the parameter file
@@ -79,6 +89,10 @@ module nbias_model (
 
         for (int index = 0; index < PARAMETERS; index++)
             found[index] = 1'b0;
+        if ($value$plusargs("well_capacitance_pf=%f", value))
+            well_capacitance = value * 1e-12;
+        else
+            well_capacitance = 100e-12;
         if (!$value$plusargs("nbias_params=%s", path))
             $fatal(1, "nbias_model: no +nbias_params=FILE given");
         file = $fopen(path, "r");
@@ -122,12 +136,12 @@ module nbias_model (
             11: return "pump_idle_na";
             12: return "pump_handover_rise_ns";
             13: return "pump_handover_fall_ns";
-            14: return "clkgen_ungated_ua";
+            14: return "clkgen_strobe_pc";
             15: return "clkgen_cycle_pc";
             16: return "clkgen_powerdown_na";
             17: return "comparator_offset_mv";
             18: return "comparator_delay_ns";
-            19: return "comparator_ua";
+            19: return "comparator_decision_pc";
             20: return "comparator_powerdown_na";
             21: return "divider_null_v";
             22: return "divider_current_ua";
@@ -137,6 +151,7 @@ module nbias_model (
             26: return "divider_na";
             27: return "divider_powerdown_na";
             28: return "clamp_powerdown_na";
+            29: return "clkgen_hold_na";
             default: return "";
         endcase
     endfunction
@@ -156,12 +171,12 @@ module nbias_model (
             11: pump_idle_na = value;
             12: pump_handover_rise_ns = value;
             13: pump_handover_fall_ns = value;
-            14: clkgen_ungated_ua = value;
+            14: clkgen_strobe_pc = value;
             15: clkgen_cycle_pc = value;
             16: clkgen_powerdown_na = value;
             17: comparator_offset_mv = value;
             18: comparator_delay_ns = value;
-            19: comparator_ua = value;
+            19: comparator_decision_pc = value;
             20: comparator_powerdown_na = value;
             21: divider_null_v = value;
             22: divider_current_ua = value;
@@ -171,6 +186,7 @@ module nbias_model (
             26: divider_na = value;
             27: divider_powerdown_na = value;
             28: clamp_powerdown_na = value;
+            29: clkgen_hold_na = value;
             default: ;
         endcase
         if (index >= 0)
@@ -226,28 +242,47 @@ module nbias_model (
 
         charge      = pump_charge(VNEG) * 1e-12;
         step_charge = step_charge + pump_supply(VNEG) * 1e-12;
-        VNEG        = VNEG - charge / (LOAD_CAPACITANCE + pump_slope(VNEG));
+        VNEG        = VNEG - charge / (well_capacitance + pump_slope(VNEG));
     endtask
 
-    // Decide at each falling edge of CLK
+    // Decide at each falling edge of CLK, or at strobes in hold
     // The comparator is clocked only while bias_en is high, and its latch holds go otherwise.
-    initial go = 1'b0;
+    // While hold is high a divide-by-four prescaler clocks it on every fourth CLK low half,
+    // the first after the fourth falling edge; hold low restarts the prescaler and the
+    // comparator decides every cycle again. Each decision costs the comparator's charge and
+    // one ungated cycle of the clock generator.
+    initial begin
+        go        = 1'b0;
+        strobe    = 1'b1;
+        prescaler = 0;
+        decisions = 0;
+    end
 
     always @(negedge CLK) begin : compare
         real midpoint;
         real decision_delay;
 
-        if (bias_en === 1'b1) begin
+        if (hold !== 1'b1) begin
+            strobe    = 1'b1;
+            prescaler = 0;
+        end else begin
+            strobe    = (prescaler == STROBE_CYCLES - 1);
+            prescaler = (prescaler + 1) % STROBE_CYCLES;
+        end
+        if (bias_en === 1'b1 && strobe) begin
             midpoint       = VNEG + (VREF - VNEG) * divider_ratio;
             decision_delay = comparator_delay_ns;
             go <= #(decision_delay) (midpoint > comparator_offset_mv * 1e-3);
+            decisions++;
+            step_charge = step_charge + (comparator_decision_pc + clkgen_strobe_pc) * 1e-12;
         end
     end
 
     // Latch the clock gate while CLK is low
+    // In hold the latch takes go only in a strobe's low half, so a held go runs no cycle.
     always_latch begin
         if (!CLK)
-            gate_enable = pump_en && go;
+            gate_enable = pump_en && go && strobe;
     end
 
     // Run or skip a whole pump cycle
@@ -282,13 +317,15 @@ module nbias_model (
             current = current + (VREF - VNEG) / divider_resistance;
         if (clamp_on === 1'b1)
             current = current - VNEG / clamp_resistance;
-        VNEG = VNEG + current * STEP_NS * 1e-9 / LOAD_CAPACITANCE;
+        VNEG = VNEG + current * STEP_NS * 1e-9 / well_capacitance;
 
         if (bias_en === 1'b1)
-            quiescent = (pump_idle_na + divider_na) * 1e-9 + (clkgen_ungated_ua + comparator_ua) * 1e-6;
+            quiescent = (pump_idle_na + divider_na + comparator_powerdown_na) * 1e-9;
         else
             quiescent = (pump_powerdown_na + clkgen_powerdown_na + comparator_powerdown_na
                          + divider_powerdown_na) * 1e-9;
+        if (bias_en === 1'b1 && hold === 1'b1)
+            quiescent = quiescent + clkgen_hold_na * 1e-9;
         if (clamp_on === 1'b1)
             quiescent = quiescent + clamp_powerdown_na * 1e-9;
         else

@@ -67,6 +67,8 @@ module nbias_model_run;
     real  output_high;
     real  ripple_max;
     int   ready_missed;
+    int   decisions_before;
+    real  duty_sum;
 
     nbias_model model (
         .CLK   (CLK),
@@ -161,6 +163,7 @@ module nbias_model_run;
         output_high        = -2.0;
         ripple_max         = 0.0;
         ready_missed       = 0;
+        duty_sum           = 0.0;
         awake              = 1'b0;
         #(FIRST_ENABLE_NS);
 
@@ -181,7 +184,10 @@ module nbias_model_run;
             hold_low            = 0.0;
             hold_high           = -2.0;
             awake               = 1'b1;
-            #(AWAKE_NS);
+            #(AWAKE_NS - HOLD_WINDOW_NS);
+            decisions_before    = model.decisions;
+            #(HOLD_WINDOW_NS);
+            duty_sum           += (model.decisions - decisions_before) * CLOCK_PERIOD_NS / HOLD_WINDOW_NS;
             if (last_outside >= $realtime - SAMPLE_NS)
                 $fatal(1, "model: cycle %0d never settled within %g V of %g V, VNEG %g V", cycle, BAND_V, TARGET_V, VNEG);
             if (READY !== 1'b1)
@@ -285,6 +291,8 @@ module nbias_model_run;
         $display("ripple_mv = %0.6g (model, largest peak to peak in regulation)", ripple_max * 1e3);
         $display("idd_hold_ua = %0.6g (model, regulating with the run's load)", hold_current * 1e6);
         $display("idd_parked_na = %0.6g (model, power-down)", parked_current * 1e9);
+        $display("comparator_duty = %0.6g (model, comparator decisions a CLK cycle over the last %0.0f us of each wake)",
+                 duty_sum / cycles, HOLD_WINDOW_NS / 1000.0);
         $display("bank_saving_ua = %0.6g (model input, %0.0f flops, 0 V against -1.000 V)",
                  saving * 1e6, bank_flops);
         $display("ready_missed = %0d (model)", ready_missed);

@@ -22,10 +22,10 @@ EXPECTED = {
     "pump": [f"pump_charge_{level}_pc" for level in LEVELS]
     + [f"pump_supply_{level}_pc" for level in LEVELS]
     + [f"clkgen_enabled_{level}_pc" for level in LEVELS]
-    + ["pump_handover_rise_ns", "pump_handover_fall_ns", "clkgen_ungated_ua", "pump_idle_na",
-       "clkgen_powerdown_na", "pump_powerdown_na"],
+    + ["pump_handover_rise_ns", "pump_handover_fall_ns", "clkgen_strobe_pc", "pump_idle_na",
+       "clkgen_hold_na", "clkgen_strobe_period_cycles", "clkgen_powerdown_na", "pump_powerdown_na"],
     "comparator": ["comparator_offset_mv", "offset_at_limit", "decision_missed", "comparator_rise_ns", "comparator_fall_ns",
-                   "comparator_delay_ns", "comparator_ua", "comparator_powerdown_na"],
+                   "comparator_delay_ns", "comparator_ua", "comparator_decision_pc", "comparator_powerdown_na"],
     "divider": ["divider_null_v", "divider_current_ua", "divider_na", "divider_powerdown_na",
                 "divider_reference_na"],
     "clamp": ["clamp_released_na", "clamp_powerdown_na", "clamp_half_kohm", "clamp_quarter_kohm",
@@ -35,7 +35,8 @@ EXPECTED = {
              "bank_flops", "flop_well_ff", "bank_capacitance_pf"],
     "model": ["wake_first_us", "wake_mean_us", "wake_min_us", "wake_max_us", "e_wake_nj",
               "e_wake_excess_nj", "e_release_nj", "vout_mean_v", "vout_low_v", "vout_high_v", "ripple_mv",
-              "idd_hold_ua", "idd_parked_na", "bank_saving_ua", "ready_missed", "breakeven_found"],
+              "idd_hold_ua", "idd_parked_na", "comparator_duty", "bank_saving_ua", "ready_missed",
+              "breakeven_found"],
 }
 
 # Parameters that the model reads, in the order of the parameter file
@@ -43,9 +44,9 @@ MODEL_PARAMETERS = (
     ["vdd_v"]
     + [f"pump_charge_{level}_pc" for level in LEVELS]
     + [f"pump_supply_{level}_pc" for level in LEVELS]
-    + ["pump_idle_na", "pump_handover_rise_ns", "pump_handover_fall_ns", "clkgen_ungated_ua",
-       "clkgen_cycle_pc", "clkgen_powerdown_na", "comparator_offset_mv", "comparator_delay_ns",
-       "comparator_ua", "comparator_powerdown_na", "divider_null_v", "divider_current_ua",
+    + ["pump_idle_na", "pump_handover_rise_ns", "pump_handover_fall_ns", "clkgen_strobe_pc",
+       "clkgen_cycle_pc", "clkgen_hold_na", "clkgen_powerdown_na", "comparator_offset_mv", "comparator_delay_ns",
+       "comparator_decision_pc", "comparator_powerdown_na", "divider_null_v", "divider_current_ua",
        "clamp_resistance_kohm", "clamp_released_na", "pump_powerdown_na", "divider_na",
        "divider_powerdown_na", "clamp_powerdown_na", "bank_flops", "bank_leakage_0v_na",
        "bank_leakage_1v_na"]
@@ -235,9 +236,9 @@ def derive(figures):
         if zero > 0.1 * params["vdd_v"] or one < 0.9 * params["vdd_v"]:
             raise ModelError(f"bank flops hold {zero:g} V and {one:g} V, not their bits")
 
-    # Take the clock generator's charge per enabled cycle above its ungated current
+    # Take the clock generator's charge per enabled cycle above its ungated cycle
     enabled = sum(figures[f"clkgen_enabled_{level}_pc"] for level in LEVELS) / len(LEVELS)
-    params["clkgen_cycle_pc"] = enabled - figures["clkgen_ungated_ua"] * 1e-6 / CLOCK_HZ * 1e12
+    params["clkgen_cycle_pc"] = enabled - figures["clkgen_strobe_pc"]
 
     # Derive the pump's output resistance and parasitic fraction near the target
     slope_pf = (figures["pump_charge_075_pc"] - figures["pump_charge_100_pc"]) / 0.25

@@ -65,16 +65,23 @@ def parse(text):
 
 
 def flatten(text, leaf_prefixes):
-    """Leaf devices as (path, model, nodes), with ngspice's hierarchical node names."""
+    """Leaf devices and primitive diodes as (path, model, nodes), with ngspice's hierarchical node names."""
     subcircuits, top = parse(text)
     devices = []
 
     def expand(instances, prefix, mapping):
         for words in instances:
             name = words[0].lower()
+            positional = [word for word in words[1:] if "=" not in word]
+            # Keep primitive diodes, such as the deep n-well junctions, with their model
+            if name.startswith("d"):
+                if len(positional) < 3:
+                    raise NetlistError(f"diode {prefix + name} needs two nodes and a model")
+                nodes = [mapping.get(node.lower(), prefix + node.lower()) for node in positional[:2]]
+                devices.append((prefix + name, positional[2].lower(), nodes))
+                continue
             if not name.startswith("x"):
                 continue
-            positional = [word for word in words[1:] if "=" not in word]
             if not positional:
                 raise NetlistError(f"instance {name} names no subcircuit")
             model = positional[-1].lower()

@@ -14,6 +14,17 @@ REGULATE_WINDOW_S = 10e-6
 POWERDOWN_WINDOW_S = 2e-6
 NOLOAD_WINDOW_S = 20e-6
 RELEASE_FROM_S = 1e-6
+# Judge a power-on run only where the supply starts below this share of its final level
+POWERON_START_SHARE = 0.1
+# Read a decision only where the run lasts this long after its evaluation
+COMPARATOR_SPAN_MIN_S = 40e-9
+# Ask an input at least this far from zero for an expected decision
+COMPARATOR_OVERDRIVE_MIN_V = 0.25e-3
+# Read go as a decision only beyond these fractions of the supply
+COMPARATOR_HIGH = 0.8
+COMPARATOR_LOW = 0.2
+LOADSTEP_A = 1e-6
+LOADSTEP_DROOP_S = 0.5e-6
 
 
 def supply_current(vectors, source="vdd"):
@@ -35,11 +46,15 @@ def regulate(vectors):
     output = rawfile.vector(vectors, "v(vneg)")
     stop = float(time[-1])
     start = stop - REGULATE_WINDOW_S
-    clock = rawfile.vector(vectors, "v(clk)")
-    instants = measure.crossings(time, clock, half_supply(vectors), "falling")
+
+    # Sample at each comparator clock rising edge
+    # In hold the comparator decides on every fourth CLK cycle only, at the CLK falling edges
+    # where its clock rises.
+    clock = rawfile.vector(vectors, "v(xdut.cmp_clk)")
+    instants = measure.crossings(time, clock, half_supply(vectors), "rising")
     instants = instants[(instants >= start) & (instants <= stop)]
     if len(instants) == 0:
-        raise measure.MeasureError("no clock falling edge in the regulation window")
+        raise measure.MeasureError("no comparator clock edge in the regulation window")
     sampled = measure.sample_at(time, output, instants)
     return {
         "vout_mean_v": measure.time_mean(time, output, start, stop),
@@ -48,6 +63,7 @@ def regulate(vectors):
         "vout_sampled_v": float(np.mean(sampled)),
         "vout_sampled_min_v": float(np.min(sampled)),
         "vout_sampled_max_v": float(np.max(sampled)),
+        "decisions": float(len(instants)),
     }
 
 
@@ -61,7 +77,13 @@ def wake_time(vectors, enabled):
 def wakeup(vectors):
     time = rawfile.vector(vectors, "time")
     output = rawfile.vector(vectors, "v(vneg)")
-    enabled = enable_edge(vectors, "rising")
+
+    # Time the wake from the last EN rising edge
+    # A run that drops EN in the middle of a release wakes again from its second edge.
+    rises = measure.crossings(time, rawfile.vector(vectors, "v(en)"), half_supply(vectors), "rising")
+    if len(rises) == 0:
+        raise measure.MeasureError("EN never rises")
+    enabled = float(rises[-1])
 
     # Report READY first, so a run that never settles still shows it
     report(ready_figures(vectors, enabled))
@@ -128,6 +150,40 @@ def powerdown(vectors, devices):
     return figures
 
 
+def loadstep(vectors):
+    """Output excursion from the target while the sink steps from 0 to 1 uA in hold."""
+    time = rawfile.vector(vectors, "time")
+    output = rawfile.vector(vectors, "v(vneg)")
+    sink = rawfile.vector(vectors, "i(@istep[current])")
+    level = half_supply(vectors)
+    steps = measure.crossings(time, sink, 0.5 * LOADSTEP_A, "rising")
+    if len(steps) == 0:
+        raise measure.MeasureError("the sink never steps")
+    start = float(steps[0])
+    stop = float(time[-1])
+
+    # Require READY and hold through every step
+    # A run whose generator never entered hold, or left it, would judge another mode.
+    inside = time >= start
+    for signal in ("v(ready)", "v(xdut.hold)"):
+        if np.any(rawfile.vector(vectors, signal)[inside] < level):
+            raise measure.MeasureError(f"{signal} is not high from the first step on")
+
+    _, cut = measure.window(time, output, start, stop)
+    droops = [
+        float(np.max(measure.window(time, output, float(step), min(float(step) + LOADSTEP_DROOP_S, stop))[1])
+              - np.interp(step, time, output))
+        for step in steps
+    ]
+    return {
+        "steps": float(len(steps)),
+        "vneg_low_v": float(cut.min()),
+        "vneg_high_v": float(cut.max()),
+        "excursion_mv": 1e3 * float(np.max(np.abs(cut - TARGET_V))),
+        "droop_mv": 1e3 * max(droops),
+    }
+
+
 def noload(vectors):
     time = rawfile.vector(vectors, "time")
     stop = float(time[-1])
@@ -141,31 +197,141 @@ def noload(vectors):
 
 def poweron(vectors):
     output = rawfile.vector(vectors, "v(vneg)")
-    return {"vneg_peak_mv": 1e3 * float(np.max(np.abs(output)))}
+    supply = rawfile.vector(vectors, "v(vdd)")
+    final = float(np.max(supply))
+    if supply[0] > POWERON_START_SHARE * final:
+        raise measure.MeasureError(f"the supply starts at {supply[0]:.3g} V of {final:.3g} V: no ramp to judge")
+    peak = int(np.argmax(np.abs(output)))
+    return {
+        "vneg_peak_mv": 1e3 * float(abs(output[peak])),
+        "vneg_peak_signed_mv": 1e3 * float(output[peak]),
+        "vdd_at_peak_v": float(supply[peak]),
+    }
+
+
+def comparator_decisions(time, clock, decision, inputs, supply):
+    """Each evaluation's expected and read decision and its resolve time.
+
+    An evaluation starts at a rising edge of the comparator clock and ends at the next one,
+    or at the end of the run. go high asks for a pump cycle, which is right while the input
+    (vfb - vzero) is above zero at the start of the evaluation. Returns a list of dicts with
+    start, span, overdrive, expected, read, wrong and delay; a wrong or missing decision has
+    the whole span as its delay, and a right one that go already held has no delay.
+    """
+    level = 0.5 * supply
+    starts = measure.crossings(time, clock, level, "rising")
+    if len(starts) == 0:
+        raise measure.MeasureError("the comparator clock never rises")
+    ends = np.append(starts[1:], time[-1])
+    if ends[-1] - starts[-1] < COMPARATOR_SPAN_MIN_S:
+        raise measure.MeasureError(
+            f"the run ends {1e9 * (ends[-1] - starts[-1]):.3g} ns after the last evaluation, "
+            f"too soon to read its decision"
+        )
+    overdrives = measure.sample_at(time, inputs, starts)
+    before = measure.sample_at(time, decision, starts)
+    after = measure.sample_at(time, decision, ends)
+    rising = measure.crossings(time, decision, level, "rising")
+    falling = measure.crossings(time, decision, level, "falling")
+    evaluations = []
+    for start, end, overdrive, was, read_level in zip(starts, ends, overdrives, before, after):
+        if abs(overdrive) < COMPARATOR_OVERDRIVE_MIN_V:
+            raise measure.MeasureError(
+                f"input {1e3 * overdrive:.3g} mV at the evaluation at {1e9 * start:.4g} ns: "
+                f"too close to zero for an expected decision"
+            )
+        expected = bool(overdrive > 0)
+        # Read go at the evaluation's end
+        if read_level > COMPARATOR_HIGH * supply:
+            read = True
+        elif read_level < COMPARATOR_LOW * supply:
+            read = False
+        else:
+            read = None
+        wrong = read is not expected
+        delay = None
+        if wrong:
+            delay = float(end - start)
+        else:
+            # Time the last move of go into the expected level
+            moves = rising if expected else falling
+            moves = moves[(moves > start) & (moves <= end)]
+            if len(moves):
+                delay = float(moves[-1] - start)
+            elif bool(was > level) != expected:
+                raise measure.MeasureError(f"go reached its level after {1e9 * start:.4g} ns without a crossing")
+        evaluations.append({
+            "start": float(start),
+            "span": float(end - start),
+            "overdrive": float(overdrive),
+            "expected": expected,
+            "read": read,
+            "wrong": wrong,
+            "delay": delay,
+        })
+    return evaluations
+
+
+def back_to_back(evaluations):
+    """Start and end of the longest run of evaluations one shortest span apart."""
+    shortest = min(evaluation["span"] for evaluation in evaluations)
+    runs, current = [], []
+    for evaluation in evaluations:
+        if evaluation["span"] <= 1.5 * shortest:
+            current.append(evaluation)
+            continue
+        if current:
+            runs.append(current)
+        current = []
+    if current:
+        runs.append(current)
+    if not runs:
+        raise measure.MeasureError("no back-to-back decisions")
+    longest = max(runs, key=len)
+    return longest[0]["start"], longest[-1]["start"] + longest[-1]["span"]
 
 
 def comparator(vectors):
     time = rawfile.vector(vectors, "time")
     clock = rawfile.vector(vectors, "v(cmp_clk)")
     decision = rawfile.vector(vectors, "v(go)")
-    level = half_supply(vectors)
-    evaluations = measure.crossings(time, clock, level, "rising")
+    inputs = rawfile.vector(vectors, "v(vfb)") - rawfile.vector(vectors, "v(vzero)")
+    supply = 2 * half_supply(vectors)
+    evaluations = comparator_decisions(time, clock, decision, inputs, supply)
+
+    # List every evaluation
+    for number, evaluation in enumerate(evaluations):
+        read = {True: "high", False: "low", None: "none"}[evaluation["read"]]
+        timed = "held" if evaluation["delay"] is None else f"{1e9 * evaluation['delay']:.3f} ns"
+        mark = "  WRONG" if evaluation["wrong"] else ""
+        print(
+            f"evaluation {number} at {1e9 * evaluation['start']:.1f} ns: "
+            f"input {1e3 * evaluation['overdrive']:+.3f} mV, go {read}, {timed}{mark}"
+        )
+
+    # Take the worst resolve time of each direction
+    # A wrong or missing decision counts as unresolved over its whole evaluation.
     delays = {}
-    for edge in ("rising", "falling"):
-        moves = measure.crossings(time, decision, level, edge)
-        for instant in evaluations:
-            later = moves[(moves > instant) & (moves < instant + 50e-9)]
-            if len(later):
-                delays.setdefault(edge, []).append(float(later[0] - instant))
-    if set(delays) != {"rising", "falling"}:
-        raise measure.MeasureError(f"go moved only on {sorted(delays) or 'no'} edges after an evaluation")
-    worst_edge, worst_delay = measure.worst({edge: max(values) for edge, values in delays.items()}, "max")
-    stop = float(time[-1])
-    start = float(evaluations[0])
+    for evaluation in evaluations:
+        if evaluation["delay"] is not None:
+            edge = "rising" if evaluation["expected"] else "falling"
+            delays.setdefault(edge, []).append(evaluation["delay"])
+    missing = {"rising", "falling"} - set(delays)
+    if missing:
+        raise measure.MeasureError(f"no timed decision on the {' or '.join(sorted(missing))} edge of go")
+    delayed = {number: evaluation["delay"] for number, evaluation in enumerate(evaluations) if evaluation["delay"] is not None}
+    worst_number, worst_delay = measure.worst(delayed, "max")
+    print(f"worst decision: evaluation {worst_number} at {1e9 * evaluations[worst_number]['start']:.1f} ns")
+    # Average the current over back-to-back decisions
+    start, stop = back_to_back(evaluations)
     return {
         "t_resolve_ns": 1e9 * worst_delay,
         "t_resolve_rising_ns": 1e9 * max(delays["rising"]),
         "t_resolve_falling_ns": 1e9 * max(delays["falling"]),
+        "decisions": float(len(evaluations)),
+        "decisions_timed": float(sum(evaluation["delay"] is not None and not evaluation["wrong"] for evaluation in evaluations)),
+        "decisions_wrong": float(sum(evaluation["wrong"] for evaluation in evaluations)),
+        "overdrive_min_mv": 1e3 * min(abs(evaluation["overdrive"]) for evaluation in evaluations),
         "idd_ua": 1e6 * measure.time_mean(time, supply_current(vectors, "vcomparator"), start, stop),
     }
 
@@ -179,6 +345,7 @@ BENCHES = {
     "release": release,
     "powerdown": powerdown,
     "noload": noload,
+    "loadstep": loadstep,
     "poweron": poweron,
     "comparator": comparator,
 }

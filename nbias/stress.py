@@ -25,7 +25,22 @@ GRID_S = 0.05e-9
 SCREEN_V = 0.3
 
 
-def limits(model, nodes, supply):
+def is_diode(path, model):
+    """A kit diode instance, or a primitive diode element of the deck."""
+    return "diode" in model or path.rsplit(".", 1)[-1].startswith("d")
+
+
+def deep_nwells(devices):
+    """Deep n-well nodes of each isolated p-well, read from its p-well to deep n-well diodes."""
+    wells = {}
+    for path, model, nodes in devices:
+        if is_diode(path, model) and "pw2dn" in model:
+            anode, cathode = nodes[:2]
+            wells.setdefault(anode, set()).add(cathode)
+    return wells
+
+
+def limits(path, model, nodes, wells):
     """Terminal pairs of one device with their limits, as (node_a, node_b, limit, what)."""
     if "fet" in model:
         terminals = dict(zip(MOS_TERMINALS, nodes))
@@ -40,13 +55,35 @@ def limits(model, nodes, supply):
                 limit = THICK_DRAIN_LIMIT_V
             pairs.append((terminals[first], terminals[second], limit, f"{first}{second}"))
         # Check the p-well to deep n-well junction of an NMOS whose body is not ground
+        # An isolated p-well needs a deep n-well, so one that the netlist does not give fails.
         if model.startswith("sky130_fd_pr__nfet") and terminals["b"] != "0":
-            pairs.append((supply, terminals["b"], JUNCTION_LIMIT_V, "dnw"))
+            if terminals["b"] not in wells:
+                raise measure.MeasureError(f"{path}: p-well {terminals['b']} has no deep n-well diode in the netlist")
+            for well in sorted(wells[terminals["b"]]):
+                pairs.append((well, terminals["b"], JUNCTION_LIMIT_V, f"dnw {well}"))
         return pairs
     if "cap_mim" in model:
         return [(nodes[0], nodes[1], CAPACITOR_LIMIT_V, "plates")]
-    if "diode" in model:
+    if is_diode(path, model):
         return [(nodes[0], nodes[1], JUNCTION_LIMIT_V, "junction")]
+    return []
+
+
+def junctions(path, model, nodes):
+    """Junctions of one device that can forward-bias, as (p node, n node, name).
+
+    NMOS n+ drain and source against their p-well, PMOS p+ drain and source against their
+    n-well, and every diode from anode to cathode: the deep n-well diodes give the p-well
+    to deep n-well and substrate to deep n-well junctions.
+    """
+    if model.startswith("sky130_fd_pr__nfet"):
+        drain, _, source, body = nodes
+        return [(body, drain, f"{path} {drain}"), (body, source, f"{path} {source}")]
+    if model.startswith("sky130_fd_pr__pfet"):
+        drain, _, source, body = nodes
+        return [(drain, body, f"{path} {drain}"), (source, body, f"{path} {source}")]
+    if is_diode(path, model):
+        return [(nodes[0], nodes[1], f"{path} junction")]
     return []
 
 
@@ -63,18 +100,19 @@ def held_peak(time, values, hold):
     return float(np.max(held))
 
 
-def analyse(vectors, devices, supply, scope, hold=HOLD_S):
-    """Least margin to a rating, and the largest forward bias of an n+ to p-well junction.
+def analyse(vectors, devices, scope, hold=HOLD_S):
+    """Least margin to a rating, and the largest forward bias of any junction.
 
     Each figure comes back twice: as the level held for the hold time, and as the raw peak.
     """
     time = rawfile.vector(vectors, "time")
     length = len(time)
+    wells = deep_nwells(devices)
     margins, margins_raw, forward, forward_raw = {}, {}, {}, {}
     for path, model, nodes in devices:
         if not path.startswith(scope):
             continue
-        for first, second, limit, what in limits(model, nodes, supply):
+        for first, second, limit, what in limits(path, model, nodes, wells):
             across = np.abs(
                 rawfile.node_voltage(vectors, first, length) - rawfile.node_voltage(vectors, second, length)
             )
@@ -83,13 +121,10 @@ def analyse(vectors, devices, supply, scope, hold=HOLD_S):
             margins[name] = margins_raw[name]
             if margins_raw[name] < SCREEN_V:
                 margins[name] = limit - held_peak(time, across, hold)
-        if model.startswith("sky130_fd_pr__nfet"):
-            drain, _, source, body = nodes
-            for terminal in (drain, source):
-                bias = rawfile.node_voltage(vectors, body, length) - rawfile.node_voltage(vectors, terminal, length)
-                name = f"{path} {terminal}"
-                forward_raw[name] = float(np.max(bias))
-                forward[name] = held_peak(time, bias, hold) if forward_raw[name] > 0 else forward_raw[name]
+        for anode, cathode, name in junctions(path, model, nodes):
+            bias = rawfile.node_voltage(vectors, anode, length) - rawfile.node_voltage(vectors, cathode, length)
+            forward_raw[name] = float(np.max(bias))
+            forward[name] = held_peak(time, bias, hold) if forward_raw[name] > 0 else forward_raw[name]
     if not margins:
         raise measure.MeasureError(f"no rated device under {scope}")
     return {"margin": margins, "margin_raw": margins_raw, "forward": forward, "forward_raw": forward_raw}
@@ -103,7 +138,9 @@ def main(arguments):
     try:
         devices = netlist.read_run(deck_path)
         print(f"checking {len(devices)} kit devices")
-        figures = analyse(rawfile.read(raw_path), devices, "vdd", "xdut.")
+        wells = deep_nwells(devices)
+        print(f"deep n-wells: {', '.join(f'{well} in {sorted(dnw)}' for well, dnw in sorted(wells.items())) or 'none'}")
+        figures = analyse(rawfile.read(raw_path), devices, "xdut.")
     except (OSError, netlist.NetlistError, rawfile.RawFileError, measure.MeasureError) as error:
         print(f"error: stress: {error}", file=sys.stderr)
         return 1

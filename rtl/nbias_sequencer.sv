@@ -10,10 +10,11 @@ module nbias_sequencer (
     output logic clamp_on,
     output logic bias_en,
     output logic pump_en,
-    output logic READY
+    output logic READY,
+    output logic hold
 );
 
-    localparam int READY_CYCLES = 20;
+    localparam int READY_CYCLES = 8;
     localparam int DRAIN_CYCLES = 25;
     localparam int PARK_CYCLES  = 4;
     localparam int CLAMP_CYCLES = 8;
@@ -96,10 +97,11 @@ module nbias_sequencer (
     end
 
     // Record the cycles that the clamp has held
-    // A wake starts only from wells that the clamp has held for CLAMP_CYCLES, four time
-    // constants of the clamp's budgeted 3.9 kohm on 100 pF, so every wake ramps from ground
-    // and its first skip tells a present reference from a missing one. Keep the record free
-    // of RST_N, so that a long reset counts as clamped time.
+    // A wake starts only from wells that the clamp has held for CLAMP_CYCLES, about two time
+    // constants of the clamp's budgeted 3.9 kohm at most on 100 pF and nearly ten of the
+    // 0.83 kohm measured at tt, so every wake ramps from near ground and its first skip tells
+    // a present reference from a missing one. Keep the record free of RST_N, so that a long
+    // reset counts as clamped time.
     always_ff @(posedge clock_gated) begin
         clamp_history <= {clamp_history[CLAMP_CYCLES-2:0], clamp_on};
     end
@@ -115,7 +117,6 @@ module nbias_sequencer (
             ready_held  <= 1'b0;
             wake_short  <= 1'b0;
             bias_next   <= 1'b0;
-            pump_next   <= 1'b0;
             parked      <= 1'b0;
             parked_running <= 1'b0;
         end else begin
@@ -125,7 +126,6 @@ module nbias_sequencer (
             case (state)
                 OFF: begin
                     bias_next <= 1'b0;
-                    pump_next <= 1'b0;
                     if (timer == PARK_CYCLES[4:0])
                         timer <= timer;
                     if (enable_sync && released) begin
@@ -150,7 +150,6 @@ module nbias_sequencer (
                     end else if (timer == 5'd1) begin
                         state       <= RUN;
                         timer       <= '0;
-                        pump_next   <= 1'b1;
                         pump_cycles <= '0;
                         wake_short  <= 1'b0;
                     end
@@ -159,16 +158,16 @@ module nbias_sequencer (
                     if (!enable_sync) begin
                         state      <= STOP;
                         timer      <= '0;
-                        pump_next  <= 1'b0;
                         ready_held <= 1'b0;
                     end else if (pump_en && go) begin
                         if (pump_cycles != READY_CYCLES[4:0] && !wake_short)
                             pump_cycles <= pump_cycles + 5'd1;
                     end else if (pump_en) begin
                         // Judge the wake at its first skip
-                        // A wake from ground runs at least READY_CYCLES before it skips. An
-                        // earlier skip means a missing reference, and READY stays low until
-                        // the next wake.
+                        // A wake from ground into the smallest stated well (50 pF) runs about
+                        // 13 cycles at the fast corner before it skips, and a missing reference
+                        // skips after one. A skip before READY_CYCLES means a missing
+                        // reference, and READY stays low until the next wake.
                         if (pump_cycles == READY_CYCLES[4:0])
                             ready_held <= 1'b1;
                         else
@@ -179,7 +178,6 @@ module nbias_sequencer (
                 // A wake that started from a biased output would skip early and read as a
                 // missing reference, so EN rising again waits in DRAIN for the clamp.
                 STOP: begin
-                    pump_next <= 1'b0;
                     if (timer == 5'd1) begin
                         timer     <= '0;
                         bias_next <= 1'b1;
@@ -202,6 +200,22 @@ module nbias_sequencer (
                 end
             endcase
         end
+    end
+
+    // Plan the pump enable with a clocked reset
+    // pump_next is high from BIAS on into RUN and low from EN seen low. Clear it at a clock edge
+    // while reset_n is low, never at once: RST_N unparks a clock parked high in settled hold,
+    // and while CLK is low that makes a falling edge at which pump_requested samples pump_next.
+    // An asynchronous clear would race that edge and could drop a pump cycle that the clkgen
+    // latch still takes. pump_en itself clears at once. RST_N is read here as well as reset_n,
+    // so pump_next is known from the first rising edge of the power-up reset.
+    always_ff @(posedge clock_gated) begin
+        if (!RST_N || !reset_n)
+            pump_next <= 1'b0;
+        else if (state == OFF || state == STOP || (state == RUN && !enable_sync))
+            pump_next <= 1'b0;
+        else if (state == BIAS && enable_sync && timer == 5'd1)
+            pump_next <= 1'b1;
     end
 
     // Track the pump cycles that may have run
@@ -240,7 +254,11 @@ module nbias_sequencer (
         end
     end
 
+    // Hold the comparator to strobes in settled regulation
+    // hold follows the parked flag of regulation, so it rises one edge after READY and needs no
+    // clock edge once the clock is parked. EN and RST_N drop it at once, as they drop READY.
     assign READY = ready_held & EN & RST_N;
+    assign hold  = parked_running & EN & RST_N;
 
 endmodule
 

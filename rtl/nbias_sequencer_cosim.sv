@@ -4,7 +4,7 @@
 
 module nbias_sequencer_cosim (
     input  wire [3:0] inputs,
-    output wire [3:0] outputs
+    output wire [4:0] outputs
 );
 
     reg [3:0] known = 4'b0000;
@@ -24,10 +24,11 @@ module nbias_sequencer_cosim (
         .RST_N    (known[2]),
         .EN       (known[1]),
         .go       (known[0]),
-        .clamp_on (outputs[3]),
-        .bias_en  (outputs[2]),
-        .pump_en  (outputs[1]),
-        .READY    (outputs[0])
+        .clamp_on (outputs[4]),
+        .bias_en  (outputs[3]),
+        .pump_en  (outputs[2]),
+        .READY    (outputs[1]),
+        .hold     (outputs[0])
     );
 
 endmodule

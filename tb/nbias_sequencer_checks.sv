@@ -4,7 +4,7 @@
 
 module nbias_sequencer_checks #(
     parameter real PERIOD       = 100.0,
-    parameter int  READY_CYCLES = 20,
+    parameter int  READY_CYCLES = 8,
     parameter bit  CHECK_KNOWN  = 1'b1
 ) (
     input logic active,
@@ -14,7 +14,8 @@ module nbias_sequencer_checks #(
     input logic clamp_on,
     input logic bias_en,
     input logic pump_en,
-    input logic READY
+    input logic READY,
+    input logic hold
 );
 
     string name = "bench";
@@ -54,9 +55,11 @@ module nbias_sequencer_checks #(
     // Check for unknown outputs
     always @(CLK) begin
         #1;
-        if (CHECK_KNOWN && active && (^{clamp_on, bias_en, pump_en, READY}) === 1'bx)
-            fail($sformatf("unknown output (clamp_on, bias_en, pump_en, READY: %b)",
-                           {clamp_on, bias_en, pump_en, READY}));
+        if (CHECK_KNOWN && active && (^{clamp_on, bias_en, pump_en, READY, hold}) === 1'bx)
+            fail($sformatf("unknown output (clamp_on, bias_en, pump_en, READY, hold: %b)",
+                           {clamp_on, bias_en, pump_en, READY, hold}));
+        if (active && RST_N === 1'b0 && hold !== 1'b0)
+            fail("hold not low while RST_N is low");
     end
 
     // Check the clamp against the last pump cycle
@@ -85,11 +88,29 @@ module nbias_sequencer_checks #(
         ready_before = READY;
     end
 
-    // Check that READY falls with EN and RST_N
+    // Check that READY and hold fall with EN and RST_N
     always @(negedge EN or negedge RST_N) begin
         #0.001;
         if (active && READY !== 1'b0)
             fail("READY still high 1 ps after EN or RST_N fell");
+        if (active && hold !== 1'b0)
+            fail("hold still high 1 ps after EN or RST_N fell");
+    end
+
+    // Check that hold comes only with READY
+    // READY is low from every wake until its first skip, so this also keeps hold low at
+    // every wake.
+    always @(hold or READY) begin
+        #0.001;
+        if (active && hold === 1'b1 && READY !== 1'b1)
+            fail($sformatf("hold high while READY is %b", READY));
+    end
+
+    // Check that hold is low as a wake turns the clamp off
+    always @(negedge clamp_on) begin
+        #0.001;
+        if (active && hold !== 1'b0)
+            fail("hold not low as the clamp turns off for a wake");
     end
 
 endmodule

@@ -28,7 +28,7 @@ module nbias_sequencer_reset_lane #(
     logic RST_N = 1'b0;
     logic EN = EN_AT_RESET;
     logic go = 1'b0;
-    logic clamp_on, bias_en, pump_en, READY;
+    logic clamp_on, bias_en, pump_en, READY, hold;
 
     logic   sampling = 1'b0;
     int     unknown_outputs = 0;
@@ -47,7 +47,8 @@ module nbias_sequencer_reset_lane #(
         .clamp_on (clamp_on),
         .bias_en  (bias_en),
         .pump_en  (pump_en),
-        .READY    (READY)
+        .READY    (READY),
+        .hold     (hold)
     );
 
     // Count unknown outputs here, apart from the timing checks
@@ -59,7 +60,8 @@ module nbias_sequencer_reset_lane #(
         .clamp_on (clamp_on),
         .bias_en  (bias_en),
         .pump_en  (pump_en),
-        .READY    (READY)
+        .READY    (READY),
+        .hold     (hold)
     );
 
     // Drive CLK at 10 MHz
@@ -91,16 +93,16 @@ module nbias_sequencer_reset_lane #(
 
     // Sample the outputs
     task automatic sample(input string where);
-        logic [3:0] outputs;
+        logic [4:0] outputs;
         int unknown;
-        outputs = {clamp_on, bias_en, pump_en, READY};
+        outputs = {clamp_on, bias_en, pump_en, READY, hold};
         unknown = 0;
-        for (int i = 0; i < 4; i++)
+        for (int i = 0; i < 5; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 unknown++;
         samples++;
         if (unknown > 0) begin
-            $display("FAIL %0.1f ns lane %0d: %0d unknown outputs %s (clamp_on, bias_en, pump_en, READY: %b)",
+            $display("FAIL %0.1f ns lane %0d: %0d unknown outputs %s (clamp_on, bias_en, pump_en, READY, hold: %b)",
                      $realtime, LANE, unknown, where, outputs);
             unknown_outputs += unknown;
         end
@@ -257,7 +259,7 @@ module nbias_sequencer_reset;
         failures = lane0.checks.failures + lane1.checks.failures
                  + lane2.checks.failures + lane3.checks.failures;
         $display("reset test: %0d output samples taken", (lane0.samples + lane1.samples
-                 + lane2.samples + lane3.samples) * 4);
+                 + lane2.samples + lane3.samples) * 5);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures);
         $finish;

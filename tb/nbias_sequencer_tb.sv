@@ -12,7 +12,16 @@ module nbias_sequencer_tb;
     localparam int  REWAKE_LIMIT   = 1000;
     localparam int  NO_REFERENCE_CYCLES = 3000;
     localparam real LOAD           = 1.0e-6;
-    localparam real TIME_LIMIT     = 5.0e6;
+    localparam real TIME_LIMIT     = 10.0e6;
+    localparam real TARGET_V       = -1.000;
+    localparam real BAND_V         = 0.060;
+    localparam real WELL           = 100e-12;
+    localparam real SMALLEST_WELL  = 50e-12;
+    localparam real LARGEST_WELL   = 110e-12;
+    localparam int  STROBE_CYCLES  = 4;
+    localparam int  HOLD_CYCLES    = 400;
+    localparam int  RELEASE_PUMP_EDGES  = 3;
+    localparam int  RELEASE_CLAMP_EDGES = 6;
 
     // State codes of nbias_sequencer
     localparam logic [2:0] OFF     = 3'd0;
@@ -52,6 +61,7 @@ module nbias_sequencer_tb;
     wire clamp_on = model.sequencer.clamp_on;
     wire bias_en  = model.sequencer.bias_en;
     wire pump_en  = model.sequencer.pump_en;
+    wire hold     = model.sequencer.hold;
     wire [2:0] state = model.sequencer.state;
 
     nbias_sequencer_checks checks (
@@ -62,11 +72,22 @@ module nbias_sequencer_tb;
         .clamp_on (clamp_on),
         .bias_en  (bias_en),
         .pump_en  (pump_en),
-        .READY    (READY)
+        .READY    (READY),
+        .hold     (hold)
     );
 
     // Drive CLK at 10 MHz
     always #(PERIOD / 2) CLK = ~CLK;
+
+    // Check the output at every READY rise
+    int ready_pump_cycles = 0;
+
+    always @(posedge READY) begin
+        ready_pump_cycles = checks.pump_cycles;
+        if (checking && (VNEG < TARGET_V - BAND_V || VNEG > TARGET_V + BAND_V))
+            checks.fail($sformatf("READY rose with VNEG at %0.3f V, outside %0.3f V +/- %0.0f mV",
+                                  VNEG, TARGET_V, BAND_V * 1e3));
+    end
 
     // Count edges at the sequencer's flops
     always @(model.sequencer.clock_gated) gated_edges++;
@@ -184,16 +205,113 @@ module nbias_sequencer_tb;
         endcase
     endtask
 
+    // Bring the sequencer to a phase of the strobe in settled hold
+    // The model's prescaler counts the CLK falling edges since hold rose, and the comparator
+    // decides at the fourth. Each return is 1 ns after a rising edge at which the count is
+    // phase, so the next falling edge is a strobe for phase 3. READY must stay high meanwhile.
+    task automatic reach_hold(input int phase);
+        int waited;
+        reach(4);
+        waited = 0;
+        while ((hold !== 1'b1 || model.prescaler != phase) && waited < 4 * STROBE_CYCLES) begin
+            cycles(1);
+            waited++;
+            if (READY !== 1'b1)
+                checks.fail("READY fell in settled hold");
+        end
+        if (hold !== 1'b1 || model.prescaler != phase)
+            checks.fail($sformatf("hold at prescaler phase %0d not reached", phase));
+    endtask
+
+    // Time a release in rising edges
+    // From EN falling, pump_en falls after RELEASE_PUMP_EDGES rising edges and clamp_on rises
+    // at edge RELEASE_CLAMP_EDGES, as they did before the sequencer had a hold mode.
+    int rising_edges = 0;
+    int pump_fall_edge = -1;
+    int clamp_rise_edge = -1;
+
+    always @(posedge CLK) rising_edges++;
+    always @(negedge pump_en) pump_fall_edge = rising_edges;
+    always @(posedge clamp_on) clamp_rise_edge = rising_edges;
+
+    task automatic time_release();
+        int start;
+        start = rising_edges;
+        pump_fall_edge = -1;
+        clamp_rise_edge = -1;
+        EN = 1'b0;
+        cycles(3 * RELEASE_CLAMP_EDGES);
+        if (pump_fall_edge - start != RELEASE_PUMP_EDGES || clamp_rise_edge - start != RELEASE_CLAMP_EDGES)
+            checks.fail($sformatf("release took %0d rising edges to pump_en falling and %0d to clamp_on rising, not %0d and %0d",
+                                  pump_fall_edge - start, clamp_rise_edge - start,
+                                  RELEASE_PUMP_EDGES, RELEASE_CLAMP_EDGES));
+    endtask
+
+    // Wake into a well and release it
+    task automatic wake_well(input real well, input string name);
+        int failed_before;
+        failed_before = checks.failures;
+        model.well_capacitance = well;
+        #30 EN = 1'b1;
+        settle_regulation(WAKE_LIMIT);
+        $display("%s well, %0.0f pF: READY %0d cycles after EN and %0d enabled pump cycles, VNEG %0.3f V, hold %b, %0d failed checks",
+                 name, well * 1e12, last_wait, ready_pump_cycles, VNEG, hold, checks.failures - failed_before);
+        #30 EN = 1'b0;
+        settle_powerdown();
+        model.well_capacitance = WELL;
+    endtask
+
+    // Wake up with the reference missing
+    // READY must stay low for 3,000 cycles, five times as long as the load took to
+    // gather 20 pump cycles when the sequencer counted them over the whole wake.
+    task automatic wake_without_reference(input real well);
+        int failed_before;
+        #30 EN = 1'b0;
+        settle_powerdown();
+        VREF = 0.0;
+        model.well_capacitance = well;
+        failed_before = checks.failures;
+        #30 EN = 1'b1;
+        repeat (NO_REFERENCE_CYCLES) begin
+            @(posedge CLK);
+            #1;
+            if (READY !== 1'b0) begin
+                checks.fail($sformatf("READY high with the reference missing (VNEG %0.3f V)", VNEG));
+                break;
+            end
+        end
+        $display("no reference, %0.0f pF: VNEG %0.3f V after %0d cycles, %0d failed checks",
+                 well * 1e12, VNEG, NO_REFERENCE_CYCLES, checks.failures - failed_before);
+        #30 EN = 1'b0;
+        settle_powerdown();
+        VREF = 1.0;
+        model.well_capacitance = WELL;
+    endtask
+
+    // Run the cases of the stated load range
+    task automatic load_cases();
+        wake_well(SMALLEST_WELL, "smallest");
+        wake_well(LARGEST_WELL, "largest");
+        wake_without_reference(SMALLEST_WELL);
+    endtask
+
     string stages [7] = '{"OFF", "UNCLAMP", "BIAS", "RUN before READY", "RUN after READY", "STOP", "DRAIN"};
     string actions [6] = '{"EN step", "EN pulse 20 ns", "EN pulse 60 ns", "RST_N low 5 cycles",
                            "RST_N pulse 20 ns", "RST_N pulse 60 ns"};
     string levels [2] = '{"CLK high", "CLK low"};
     string starts [2] = '{"parked power-down", "a reset"};
+    int    hold_actions [4] = '{0, 2, 3, 4};
 
     initial begin
         int failed_before;
+        int decisions_before;
+        real lowest;
+        real highest;
+        bit only_loads;
 
-        $display("sequencer bench: model with +nbias_params, CLK 10 MHz, load %0.1f uA", LOAD * 1e6);
+        only_loads = $test$plusargs("only_loads");
+        $display("sequencer bench: model with +nbias_params, CLK 10 MHz, load %0.1f uA%s", LOAD * 1e6,
+                 only_loads ? ", load range cases only" : "");
 
         // Power up with RST_N low
         // The checks start at the fourth rising edge, the least reset that the RTL asks for.
@@ -204,13 +322,70 @@ module nbias_sequencer_tb;
         settle_powerdown();
         $display("power-up: settled in power-down at %0.1f ns, %0d failed checks", $realtime, checks.failures);
 
+        if (only_loads) begin
+            load_cases();
+            $display("sequencer bench: load range cases done");
+            $display("failures = %0d", checks.failures);
+            $finish;
+        end
+
         // Wake up and release once
         #30 EN = 1'b1;
         settle_regulation(WAKE_LIMIT);
         $display("wake-up: READY %0d cycles after EN, VNEG %0.3f V", last_wait, VNEG);
+
+        // Hold the wells for 400 cycles
+        // READY stays high, the output stays in band, and the comparator decides once in four.
+        failed_before = checks.failures;
+        decisions_before = model.decisions;
+        lowest = 0.0;
+        highest = -2.0;
+        repeat (HOLD_CYCLES) begin
+            cycles(1);
+            if (READY !== 1'b1 || hold !== 1'b1)
+                checks.fail($sformatf("READY %b and hold %b in settled hold", READY, hold));
+            lowest = (VNEG < lowest) ? VNEG : lowest;
+            highest = (VNEG > highest) ? VNEG : highest;
+        end
+        if (model.decisions - decisions_before != HOLD_CYCLES / STROBE_CYCLES)
+            checks.fail($sformatf("%0d comparator decisions in %0d cycles of hold, not %0d",
+                                  model.decisions - decisions_before, HOLD_CYCLES, HOLD_CYCLES / STROBE_CYCLES));
+        if (lowest < TARGET_V - BAND_V || highest > TARGET_V + BAND_V)
+            checks.fail($sformatf("output %0.3f to %0.3f V in hold", lowest, highest));
+        $display("hold: %0d decisions in %0d cycles, output %0.3f to %0.3f V, %0d failed checks",
+                 model.decisions - decisions_before, HOLD_CYCLES, lowest, highest,
+                 checks.failures - failed_before);
+
         #30 EN = 1'b0;
         settle_powerdown();
         $display("release: settled in power-down, VNEG %0.3f V", VNEG);
+
+        // Change EN or RST_N at each phase of the strobe in settled hold
+        // The actions are the EN step, the EN pulse of 60 ns and RST_N low for five cycles and
+        // for 20 ns, at each of the four cycles of the strobe and at both clock levels. An EN
+        // step must release with the timing of a sequencer without hold.
+        for (int phase = 0; phase < STROBE_CYCLES; phase++) begin
+            for (int level = 0; level < 2; level++) begin
+                for (int index = 0; index < 4; index++) begin
+                    failed_before = checks.failures;
+                    reach_hold(phase);
+                    #(level ? 69.0 : 19.0);
+                    if (hold_actions[index] == 0) begin
+                        time_release();
+                    end else begin
+                        act(hold_actions[index]);
+                    end
+                    if (EN === 1'b1)
+                        settle_regulation(REWAKE_LIMIT);
+                    else
+                        settle_powerdown();
+                    cases++;
+                    $display("case %0d: %s in hold at strobe phase %0d while %s, %0d failed checks",
+                             cases, actions[hold_actions[index]], phase, levels[level],
+                             checks.failures - failed_before);
+                end
+            end
+        end
 
         // Change EN and RST_N in every state
         for (int stage = 0; stage < 7; stage++) begin
@@ -273,27 +448,9 @@ module nbias_sequencer_tb;
                      cases, offset, checks.failures - failed_before);
         end
 
-        // Wake up with the reference missing
-        // READY must stay low for 3,000 cycles, five times as long as the load took to
-        // gather 20 pump cycles when the sequencer counted them over the whole wake.
-        #30 EN = 1'b0;
-        settle_powerdown();
-        VREF = 0.0;
-        failed_before = checks.failures;
-        #30 EN = 1'b1;
-        repeat (NO_REFERENCE_CYCLES) begin
-            @(posedge CLK);
-            #1;
-            if (READY !== 1'b0) begin
-                checks.fail($sformatf("READY high with the reference missing (VNEG %0.3f V)", VNEG));
-                break;
-            end
-        end
-        $display("no reference: VNEG %0.3f V after %0d cycles, %0d failed checks",
-                 VNEG, NO_REFERENCE_CYCLES, checks.failures - failed_before);
-        #30 EN = 1'b0;
-        settle_powerdown();
-        VREF = 1.0;
+        // Wake up with the reference missing, then into the stated load range
+        wake_without_reference(WELL);
+        load_cases();
 
         // Wake up with no load
         ILOAD = 0.0;

@@ -40,8 +40,24 @@ vvp -n bench.vvp "+nbias_params=$params" | tee bench.log | grep --line-buffered 
 bench_failures="$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' bench.log)"
 [ -n "$bench_failures" ] || fail "the bench printed no failures line"
 
+# Run the load range cases at fast and slow
+# The smallest and largest stated wells and the missing reference, on the model bench's
+# parameters at fast, where a wake takes the fewest cycles before its first skip, and at slow.
+corner_failures=0
+for corner in fast slow; do
+    corner_params="$root/model/params/$corner.params"
+    [ -s "$corner_params" ] || fail "no parameter file $corner_params"
+    echo "running the load range cases with $corner_params"
+    vvp -n bench.vvp "+nbias_params=$corner_params" +only_loads | tee "bench_$corner.log" \
+        | grep --line-buffered -v '^failures = ' || fail "the bench stopped at $corner"
+    count="$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "bench_$corner.log")"
+    [ -n "$count" ] || fail "the bench at $corner printed no failures line"
+    corner_failures=$((corner_failures + count))
+done
+
 # Print the figures
-# failures counts the failed checks of both simulations.
-echo "bench: $bench_failures failed checks; reset test: $reset_failures failed checks, $unknown_outputs unknown outputs"
-echo "failures = $((bench_failures + reset_failures))"
+# failures counts the failed checks of every simulation.
+echo "bench: $bench_failures failed checks, $corner_failures more at fast and slow;" \
+    "reset test: $reset_failures failed checks, $unknown_outputs unknown outputs"
+echo "failures = $((bench_failures + corner_failures + reset_failures))"
 echo "unknown_outputs = $unknown_outputs"

@@ -48,6 +48,40 @@ def test_wake_energy_counts_supply_charge(binary):
     assert model.parse_figures(output)["e_wake_nj"] == pytest.approx(135 * 1.0e-12 * 1.8 * 1e9, rel=1e-3)
 
 
+def interpolate(table, output_v):
+    """The model's charge per transfer at an output level, pC, from its five levels."""
+    depth = min(-output_v / 0.25, 4.0)
+    index = min(int(depth), 3)
+    return table[index] + (depth - index) * (table[index + 1] - table[index])
+
+
+def test_regulation_follows_null_and_offset(binary):
+    # Work out the mean from the threshold, the two-transfer burst and the droop between strobes
+    params = model.read_params(case("model_offset_null.params"))
+    ratio = -params["divider_null_v"] / (1.0 - params["divider_null_v"])
+    threshold_v = (params["comparator_offset_mv"] * 1e-3 - ratio * 1.0) / (1.0 - ratio)
+    table = [params[f"pump_charge_{level}_pc"] for level in model.LEVELS]
+    slope_pf = (interpolate(table, threshold_v + 0.01) - interpolate(table, threshold_v - 0.01)) / 0.02
+    burst_v = 2 * interpolate(table, threshold_v) / (100.0 + slope_pf)
+    resistance = (1.0 - params["divider_null_v"]) / (params["divider_current_ua"] * 1e-6)
+    droop_v = (1.0 - threshold_v) / resistance * 4 * 100e-9 / 100e-12
+    expected_v = threshold_v - burst_v / 2 + droop_v / 2
+    assert threshold_v == pytest.approx(-0.9602, abs=1e-4)
+    code, output = run(binary, case("model_offset_null.params"))
+    assert code == 0, output
+    assert model.parse_figures(output)["vout_mean_v"] == pytest.approx(expected_v, abs=0.010)
+
+
+def test_hold_decides_once_in_four(binary):
+    # Pay 1.2 pC a decision once in four cycles and 50 nA between: 3.05 uA, not 12.05 uA
+    code, output = run(binary, case("model_hold.params"))
+    assert code == 0, output
+    figures = model.parse_figures(output)
+    assert figures["ready_missed"] == 0
+    assert figures["comparator_duty"] == pytest.approx(0.25, abs=1e-3)
+    assert figures["idd_hold_ua"] == pytest.approx(1.2e-12 * 10e6 / 4 * 1e6 + 0.05, rel=2e-3)
+
+
 def test_missing_parameter_stops_the_model(binary):
     code, output = run(binary, case("model_missing_parameter.params"))
     assert code != 0
@@ -100,7 +134,7 @@ def deck_figures():
     figures.update({f"pump_supply_{level}_pc": 1.5 for level in model.LEVELS})
     figures.update({f"clkgen_enabled_{level}_pc": 0.3 for level in model.LEVELS})
     figures.update({
-        "clkgen_ungated_ua": 1.0, "offset_at_limit": 0, "decision_missed": 0, "comparator_offset_mv": 0.1,
+        "clkgen_strobe_pc": 0.1, "offset_at_limit": 0, "decision_missed": 0, "comparator_offset_mv": 0.1,
         "comparator_delay_ns": 8, "divider_null_v": -0.986, "bank_flops": 1000,
         "flop_supply_0_pa": 20.0, "flop_supply_100_pa": 5.0, "flop_well_100_pa": 1.0,
         "flop_q_zero_0_v": 0.0, "flop_q_one_0_v": 1.8, "flop_q_zero_100_v": 0.0, "flop_q_one_100_v": 1.8,

@@ -51,3 +51,11 @@ C {devices/lab_pin.sym} 880 -250 0 0 {name=l30 sel=true lab=gate}
 C {devices/lab_pin.sym} 920 -220 0 0 {name=l31 sel=true lab=VNEG}
 C {devices/lab_pin.sym} 920 -250 0 0 {name=l32 sel=true lab=VNEG}
 T {on-resistance below 3.9 kohm at ss -40 C with VGS = VDD; body at VNEG in its own deep n-well} 960 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -400 0 0 {name=Cpowerup_gate model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -430 0 0 {name=l33 sel=true lab=VDD}
+C {devices/lab_pin.sym} 1300 -370 0 0 {name=l34 sel=true lab=gate}
+T {couples the clamp gate to VDD, so the latch comes up with the clamp on while the supply ramps and no gate drives it} 1340 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -250 0 0 {name=Cpowerup_gate_b model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -280 0 0 {name=l35 sel=true lab=gate_b}
+C {devices/lab_pin.sym} 1300 -220 0 0 {name=l36 sel=true lab=VNEG}
+T {holds gate_b at VNEG while the supply ramps, against its PMOS drain junction to VDD} 1340 -260 0 0 0.2 0.2 {}

@@ -22,16 +22,20 @@ Vgo go_in 0 pwl(0 {vdd} 1.02u {vdd} 1.021u 0 3.12u 0 3.121u {vdd})
 Xgo go_in 0 0 vdd_bench vdd_bench go sky130_fd_sc_hd__buf_2
 
 * Device under test, loaded by the comparator clock input and the pump
-Xclkgen vdd_clock 0 CLK bias_en pump_en go cmp_clk ph1 ph2 nbias_clkgen
+Xclkgen vdd_clock 0 CLK bias_en pump_en 0 go cmp_clk ph1 ph2 nbias_clkgen
 Xcmp_load cmp_clk 0 0 vdd_bench vdd_bench cmp_reset sky130_fd_sc_hd__inv_1
 Xpump vdd_pump 0 ph1 ph2 vneg nbias_pump
 Vhold hold 0 -1.0
 Rhold hold vneg 10
 Cload vneg 0 100p
 
+* Read the bottom plates at 10% and 90% of the supply of the corner
+.csparam low_supply = {0.1*vdd}
+.csparam high_supply = {0.9*vdd}
+
 .control
 set num_threads=1
-save v(CLK) v(ph1) v(ph2) v(cmp_clk) i(Vdd_clock) i(Vdd_source) v(xclkgen.clock) v(xclkgen.clock_n) v(xclkgen.pump_clock)
+save v(CLK) v(ph1) v(ph2) v(xpump.b1) v(xpump.b2) v(cmp_clk) i(Vdd_clock) i(Vdd_source) v(xclkgen.clock) v(xclkgen.clock_n) v(xclkgen.pump_clock)
 tran 0.02n 6u
 
 echo "clock generator: edges after CLK in an enabled cycle (CLK rises at 850 ns)"
@@ -50,6 +54,20 @@ let dead_fall_ns = (ph1_fall - ph2_rise) * 1e9
 let cmp_fall_ns = (cmp_fall - clk_rise) * 1e9
 let cmp_rise_ns = (cmp_rise - clk_fall) * 1e9
 print lag_rise_ns dead_rise_ns lag_fall_ns dead_fall_ns cmp_fall_ns cmp_rise_ns
+
+echo "clock generator: lead of the rising bottom plate inside the pump, from the rising plate leaving"
+echo "10% of the supply to the falling plate leaving 90%"
+let b1_low = v(xpump.b1) - low_supply
+let b2_low = v(xpump.b2) - low_supply
+let b1_high = v(xpump.b1) - high_supply
+let b2_high = v(xpump.b2) - high_supply
+meas tran b1_up when b1_low=0 rise=1 from=0.84u
+meas tran b2_down when b2_high=0 fall=1 from=0.84u
+meas tran b2_up when b2_low=0 rise=1 from=0.9u
+meas tran b1_down when b1_high=0 fall=1 from=0.9u
+let plate_lead_rise_ns = (b2_down - b1_up) * 1e9
+let plate_lead_fall_ns = (b1_down - b2_up) * 1e9
+print plate_lead_rise_ns plate_lead_fall_ns
 
 echo "clock generator: ph1 of the cycle cut by bias_en and pump_en at 3.26 us"
 meas tran last_rise when v(ph1)=0.9 rise=1 from=3.2u

@@ -13,7 +13,7 @@ Venable en_in 0 pwl(0 0 20n 0 21n {vdd})
 Xbias en_in 0 0 vdd_bench vdd_bench bias_en sky130_fd_sc_hd__buf_2
 Xpump_en en_in 0 0 vdd_bench vdd_bench pump_en sky130_fd_sc_hd__buf_2
 Xgo en_in 0 0 vdd_bench vdd_bench go sky130_fd_sc_hd__buf_2
-Xclkgen vdd_clock 0 CLK bias_en pump_en go cmp_clk ph1 ph2 nbias_clkgen
+Xclkgen vdd_clock 0 CLK bias_en pump_en 0 go cmp_clk ph1 ph2 nbias_clkgen
 Xcmp_load cmp_clk 0 0 vdd_bench vdd_bench cmp_reset sky130_fd_sc_hd__inv_1
 
 * Pump with its output held through 10 ohm

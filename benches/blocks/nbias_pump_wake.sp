@@ -14,7 +14,7 @@ Xpump_en en_in 0 0 vdd_bench vdd_bench pump_en sky130_fd_sc_hd__buf_2
 Xgo en_in 0 0 vdd_bench vdd_bench go sky130_fd_sc_hd__buf_2
 
 * Device under test, comparator clock input as load
-Xclkgen vdd_clock 0 CLK bias_en pump_en go cmp_clk ph1 ph2 nbias_clkgen
+Xclkgen vdd_clock 0 CLK bias_en pump_en 0 go cmp_clk ph1 ph2 nbias_clkgen
 Xcmp_load cmp_clk 0 0 vdd_bench vdd_bench cmp_reset sky130_fd_sc_hd__inv_1
 Xpump vdd_pump 0 ph1 ph2 VNEG nbias_pump
 

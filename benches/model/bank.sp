@@ -1,7 +1,7 @@
 Model bank of flip-flops on the biased wells
 * The kit has no retention flip-flop, so sky130_fd_sc_hd__dfxtp_1 stands in, simulated
-* from the kit's layout extracted with its junction areas. The bank is the 13,000 flops whose
-* p-wells load the generator with about 100 pF at tt (7.6 fF a flop), the load that every
+* from the kit's layout extracted with its junction areas. The bank is the 8,000 flops whose
+* p-wells load the generator with about 100 pF at tt (12.4 fF a flop), the load that every
 * bench puts on VNEG. One flop holds 0 and one holds 1, and the bank is half of each.
 .param well=0 well_end=0
 .csparam bank_flops=8000

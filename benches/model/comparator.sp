@@ -84,10 +84,12 @@ print decision_missed
 print comparator_rise_ns comparator_fall_ns comparator_delay_ns
 
 * Average the supply current while deciding and once stopped
+* Take the charge a decision above the stopped current, over seven whole periods.
 meas tran i_running avg i(Vdd) from=150n to=850n
 meas tran i_stopped avg i(Vdd) from=1.05u to=1.35u
 let comparator_ua = -i_running * 1e6
 let comparator_powerdown_na = -i_stopped * 1e9
-print comparator_ua comparator_powerdown_na
+let comparator_decision_pc = -(i_running - i_stopped) * 100n * 1e12
+print comparator_ua comparator_powerdown_na comparator_decision_pc
 .endc
 .end

@@ -9,17 +9,24 @@ divider from the 1.000 V reference puts its midpoint at 0 V when the output is
 at the target, and a PMOS-input StrongARM comparator reads that midpoint once a
 clock cycle and lets the next pump cycle run or skips it. A thick-oxide clamp
 holds the wells at ground in power-down, and a SystemVerilog sequencer orders
-the clamp, the divider, the comparator and the pump. The pump core and the
-comparator are drawn in Magic and extracted.
+the clamp, the divider, the comparator and the pump. Once READY has risen, the
+sequencer raises hold and the comparator decides on every fourth clock cycle
+only: a divide-by-four prescaler of own devices in the clock generator opens
+its first gate on strobe cycles, so between strobes nothing in the clock
+generator, the comparator or the pump drivers toggles. EN falling, RST_N and
+every wake drop hold at once. The pump core and the comparator are drawn in
+Magic and extracted.
 
 ```
  VREF ──[divider switch]──┬── R ──┬── R ──┬──────────────┬──► VNEG (p-wells: 100 pF,
                           └── Cc ─┤── Cc ─┘              │      well diode, 0 to 1 uA)
                                   │ vfb                  │
  CLK ──► clkgen ──cmp_clk──► comparator ◄── replica (0 V) │
-          ▲   ▲                   │ go                   │
+       (prescaler)                │ go                   │
+          ▲   ▲                   │                      │
           │   └───────────────────┤                      │
-          │ pump_en   ph1, ph2 ───┼──► pump ─────────────┤
+          │ pump_en, hold         │                      │
+          │           ph1, ph2 ───┼──► pump ─────────────┤
  EN ──► sequencer ──clamp_on──────┼──► level shifter ──► clamp
  RST_N ──┘  │ bias_en (divider switch, comparator clock)  │
             └──► READY ◄──────────┘ go                   ┘
@@ -139,13 +146,15 @@ Magic, Netgen, KLayout, Yosys, OpenROAD with its flow scripts under
 specification. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that every item still failing is listed in `signoff/pending`.
 
-To run the generator at the typical corner and plot its wake-up and regulation
-(`doc/wakeup.png`, `doc/ripple.png`):
+To run the generator at the typical corner and plot its wake-up, regulation
+and timing (`doc/wakeup.png`, `doc/ripple.png`, `doc/timing.png`):
 
 ```
-python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
-PATH=$PWD/build/venv/bin:$PATH make plots
+make plots
 ```
+
+The target makes its own Python environment in `build/venv` from
+`requirements.txt`, as `.ci/run` does.
 
 To build everything, run the measurement tests and the whole sign-off, which is
 what CI runs on every landing:
@@ -154,7 +163,7 @@ what CI runs on every landing:
 bash .ci/run
 ```
 
-`bash .ci/run` installs the Python packages into `build/venv` and then runs
+`bash .ci/run` makes the Python environment (`make venv`) and then runs
 `make check`, the project's test command.
 
 ## Layout of the project

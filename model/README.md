@@ -20,12 +20,20 @@ The blocks are modelled as follows:
   decision after the measured delay at 1 mV of overdrive. The ratio r comes from the
   divider's measured null, and the divider's current from VREF loads the output while
   bias_en is high.
+- Hold: while the sequencer's hold is high, a divide-by-four prescaler lets the comparator
+  decide only at every fourth CLK falling edge (a strobe), the first at the fourth falling
+  edge after hold rises, and `go` holds its last decision between strobes. When hold falls the
+  comparator decides every cycle again from the next falling edge.
 - Clock gate: a latch that is transparent while CLK is low and closes at the rising edge,
-  enabled by pump_en and go, so a whole cycle runs or is skipped.
-- Load: 100 pF and ILOAD into VNEG. The clamp is a resistance to ground while clamp_on is high.
-- Supply: IDD is the sum of each block's quiescent current in its present mode plus the
-  measured supply charge of each transfer and of each enabled clock cycle, averaged over the
-  1 ns model step.
+  enabled by pump_en and go, so a whole cycle runs or is skipped. In hold it takes go only in
+  the low half of a strobe, so a strobe that asks for a pump cycle runs one whole cycle and a
+  held go runs none.
+- Load: the well capacitance (100 pF unless `+well_capacitance_pf=N` is given; a bench may
+  set `well_capacitance` while it runs) and ILOAD into VNEG. The clamp is a resistance to
+  ground while clamp_on is high.
+- Supply: IDD is the sum of each block's static current in its present mode plus the
+  measured supply charge of each transfer, of each enabled clock cycle and of each comparator
+  decision with its ungated clock cycle, averaged over the 1 ns model step.
 
 ## Ports
 
@@ -52,11 +60,15 @@ typical corner, written by `make model-params` from the model bench at tt.
 | pump_charge_LLL_pc | pump | charge per transfer with the output held at -LLL/100 V |
 | pump_supply_LLL_pc | pump | pump supply charge per transfer at the same level |
 | pump_handover_rise_ns, pump_handover_fall_ns | pump | CLK edge to ph1 or ph2 rising |
-| clkgen_ungated_ua, clkgen_cycle_pc, clkgen_powerdown_na | pump | clock generator with go low, its extra charge per enabled cycle, and powered down |
+| clkgen_strobe_pc | pump | clock generator's charge per ungated CLK cycle with go low, paid at each decision |
+| clkgen_cycle_pc | pump | its extra charge per enabled pump cycle |
+| clkgen_hold_na | pump | its current in hold with go low, between two comparator clock pulses (from 5 ns after one ends to 5 ns before the next starts) |
+| clkgen_powerdown_na | pump | its current powered down |
 | pump_idle_na, pump_powerdown_na | pump | pump supply current while skipping at -1.0 V and powered down |
 | comparator_offset_mv | comparator | input offset, bisected to 0.05 mV |
 | comparator_delay_ns | comparator | slower of the rising and falling decisions at 1 mV overdrive |
-| comparator_ua, comparator_powerdown_na | comparator | supply current while deciding at 10 MHz and with its clock stopped |
+| comparator_decision_pc | comparator | supply charge per decision at 10 MHz above the current with its clock stopped, over seven whole periods |
+| comparator_powerdown_na | comparator | supply current with its clock stopped, drawn in every mode |
 | divider_null_v, divider_current_ua | divider | VNEG at which the midpoint crosses 0 V with VREF = 1.0 V, and the reference current there |
 | divider_na, divider_powerdown_na | divider | supply current enabled and powered down |
 | clamp_resistance_kohm | clamp | on-resistance at -0.5 V |
@@ -67,7 +79,10 @@ typical corner, written by `make model-params` from the model bench at tt.
 The bench also prints figures derived from these: the pump's output resistance near -1 V,
 from the slope of the charge between -0.75 and -1.0 V at 2e7 transfers a second, and its
 parasitic fraction, the share of the supply charge per transfer at -1.0 V that does not
-reach the output.
+reach the output. It prints `clkgen_strobe_period_cycles`, the CLK cycles between the two
+comparator clock pulses of the hold window (4 once the clock generator has its hold mode),
+`comparator_ua`, the comparator's current deciding every cycle, and, from the model,
+`comparator_duty`, its decisions a CLK cycle over the last 10 us of each wake.
 
 ## Flip-flop bank
 
@@ -96,6 +111,10 @@ The deck uses the extracted cell and a gmin of 1e-16 S, below which the figures 
 | `make model-offset-spread` | regulation over 500 comparator offsets drawn with 3.87 mV sigma, log in build/runs | about 1.5 minutes |
 | `make model-params` | reruns the model bench at tt and rewrites model/params/tt.params | 3 to 4 minutes |
 
+`model/params/fast.params` and `model/params/slow.params` hold the fast and slow corners,
+written the same way from the model bench at those corners, for the sequencer bench's load
+range cases.
+
 The sleep-wake run (`model/nbias_model_run.sv`) takes `+cycles=N` (100 by default) and
 `+iload=A` (1e-6 by default). Each cycle holds EN high for 25 us and low for 10 us. The
 wake-up is measured as in the wakeup bench, from EN rising until the output stays within
@@ -107,32 +126,49 @@ benches' 1 uA is far more than the bank's wells leak.
 
 ## Results
 
-From the model bench at each corner, with the pump core and the comparator extracted and the
-other blocks from their schematics.
+From the model bench at each corner (`signoff sim signoff/nbias.toml model --corner C`), with
+the pump core and the comparator extracted and the other blocks from their schematics, the
+clock generator with its hold mode (`clkgen_strobe_period_cycles = 4` at every corner).
 
 | Figure | tt | slow | fast | From |
 |---|---|---|---|---|
 | Wake-up | 3.98 us | 6.43 us | 2.98 us | model |
-| Wake-up | 4.14 us | 6.65 us | 3.10 us | transistors |
-| Agreement (row model_agreement, 15% at most) | 3.9% | 3.2% | 3.9% | model against transistors |
-| Energy per wake | 0.235 nJ | 0.242 nJ | 0.264 nJ | model |
-| Mean output in regulation, 1 uA load | -0.995 V | -0.992 V | -0.998 V | model |
-| Supply current holding the wells, 1 uA load | 4.53 uA | 4.58 uA | 6.41 uA | model |
-| Supply current holding the wells, bank's well current | 3.33 uA | 3.15 uA | 5.14 uA | model |
-| Supply current parked | 0.60 nA | 2.65 nA | 46.7 nA | model |
+| Wake-up | 4.14 us | 6.66 us | 3.11 us | transistors |
+| Agreement (row model_agreement, 15% at most) | 4.0% | 3.3% | 4.1% | model against transistors |
+| Energy per wake | 0.236 nJ | 0.242 nJ | 0.264 nJ | model |
+| Mean output in hold, 1 uA load | -0.994 V | -0.990 V | -0.998 V | model |
+| Output in hold, 1 uA load | -1.007 to -0.981 V | -0.999 to -0.981 V | -1.012 to -0.983 V | model |
+| Comparator decisions a CLK cycle in hold | 0.25 | 0.25 | 0.25 | model |
+| Supply current holding the wells, 1 uA load | 2.69 uA (4.53 deciding every cycle) | 2.73 uA (4.58) | 3.43 uA (6.41) | model |
+| Supply current holding the wells, bank's well current (`idd_hold_bank_ua`) | 1.49 uA (3.33) | 1.29 uA (3.15) | 2.17 uA (5.14) | model |
+| Supply current parked | 0.38 nA | 5.17 nA | 48.5 nA | model |
+| Comparator charge per decision | 0.289 pC | 0.283 pC | 0.443 pC | comparator deck, extracted |
+| Clock generator charge per strobe | 24.6 fC | 19.3 fC | 27.1 fC | pump deck |
+| Clock generator current in hold between strobes | 401 nA | 329 nA | 459 nA | pump deck |
 | Bank saving, 8,000 flops, 0 V against -1.000 V | 2.1 nA | -5 pA | 1.04 uA | bank deck, extracted cell |
 | Bank well current at -1.000 V | 0.11 nA | 0.04 nA | 188 nA | bank deck, extracted cell |
 | Break-even sleep time | none | none | none | model |
 
-There is no break-even at any corner. The bank saves far less than the generator draws while
-it holds the wells. At fast, the hot corner where the leakage is largest, the saving is
-1.04 uA against 5.10 uA more than the generator draws parked, with the bank's own well current
-as the load. At slow the bias even adds 5 pA of leakage.
+The figures in brackets are those of the model before hold. There is still no break-even. At
+fast the bank saves 1.04 uA against 2.12 uA more than the generator draws parked, with the
+bank's own well current as the load. The comparator's decisions once in four cycles take
+1.11 uA of that and the clock generator between strobes 0.46 uA, three times the 0.15 uA that
+the architecture's hold budget gives the prescaler, the clock generator between strobes, the
+pump's leakage and the buffers together. The sequencer's own current in settled hold, 62.5 nA
+at typical from the flow's power report, is not in these figures.
 
-The model wakes 3 to 4% sooner than the transistors at every corner. It leaves out the
-capacitance that VNEG carries beyond the 100 pF (the well diode, the divider's compensation
-capacitors in series and the pump's own output), the current of the pump's deep n-well diodes
-into VNEG, and the delays of the sequencer's bridges and buffers.
+The model wakes 3 to 4% sooner than the transistors. It leaves out the capacitance that VNEG
+carries beyond its well capacitance (the well diode, the divider's compensation capacitors in
+series and the pump's own output), the current of the pump's deep n-well diodes into VNEG, and
+the delays of the sequencer's bridges and buffers.
+
+### Load range
+
+With `+well_capacitance_pf`, the model raises READY down to 30 pF at fast and misses it at
+25 pF; at tt and slow it raises READY down to 20 pF. The lowest output in hold falls as the
+well shrinks, since each burst moves a smaller well further: at fast -1.040 V at 50 pF and
+-1.012 V at 100 pF. The wake-up at slow is 6.98 us at 110 pF and 7.58 us at 120 pF. The
+sequencer's stated range is 50 to 110 pF (see tb/README.md).
 
 ## Records outside CI
 
@@ -144,3 +180,16 @@ into VNEG, and the delays of the sequencer's bridges and buffers.
 Every cycle of the 1,000 starts from the same parked state at the same clock phase, so the
 wake-ups are equal. The record shows that the sequencer parks and wakes the same way a
 thousand times, not a spread of wake-up times.
+
+Both records were run before the hold mode and have not been run again.
+
+## Tests
+
+`tests/test_model.py` runs the model on the parameter files in `tests/cases/`.
+
+| Case | What it pins |
+|---|---|
+| model_flat_pump, model_flat_pump_half | wake-up time and wake energy from the charge per transfer |
+| model_offset_null | divider null -0.98 V, +10 mV of offset, a sloped pump table, handovers of 8 and 14 ns: mean output within 10 mV of the threshold less half a burst plus half the droop between strobes (-0.9696 V worked out, -0.9698 V in the model) |
+| model_hold | comparator duty 0.25 once READY is up, and 3.05 uA in hold from 1.2 pC a decision and 50 nA of prescaler current (12.05 uA if it decided every cycle) |
+| model_missing_parameter, model_garbled_line | the model stops on a bad parameter file |
