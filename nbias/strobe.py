@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from nbias import measure, rawfile
+from nbias.post import report
 
 BENCH = "nbias_clkgen_hold"
 # Expect one comparator decision in this many CLK cycles while hold is high
@@ -227,11 +228,6 @@ def strobe_figures(vectors):
         "strobe_charge_pc": (window_charge - between * CYCLES_PER_STROBE * period) * 1e12,
         "master_droop_mv": droop * 1e3,
     }
-
-
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
 
 def main(arguments):
