@@ -14,7 +14,9 @@ PMOS-input StrongARM comparator reads that midpoint once a clock cycle: its
 decision lets the next pump cycle run or skips it. A thick-oxide clamp holds
 the wells at ground in power-down. A sequencer in kit standard cells orders
 the clamp, the divider, the comparator and the pump, so the clamp and the pump
-never conduct together.
+never conduct together. Once READY has risen, the generator enters hold: the
+comparator decides on every fourth clock cycle only, and between its strobes
+nothing in the clock generator, the comparator or the pump drivers toggles.
 
 Block diagram
 -------------
@@ -25,9 +27,11 @@ Block diagram
                              └── Cc ─┤── Cc ─┘              │
                                      │ vfb                  │
     CLK ──► clkgen ──cmp_clk──► comparator ◄── replica (0 V) │
-             ▲   ▲                   │ go                   │
+          (prescaler)                │ go                   │
+             ▲   ▲                   │                      │
              │   └───────────────────┤                      │
-             │ pump_en   ph1, ph2 ───┼──► pump ─────────────┤
+             │ pump_en, hold         │                      │
+             │           ph1, ph2 ───┼──► pump ─────────────┤
     EN ──► sequencer ──clamp_on──────┼──► level shifter ──► clamp
     RST_N ──┘  │ bias_en (divider switch, comparator clock)  │
                └──► READY ◄──────────┘ go                   ┘
@@ -137,9 +141,9 @@ typical only.
      - fast
      - Limit
      - Bench
-   * - Mean output in regulation
+   * - Mean output in regulation, in hold
      - 1 uA load
-     - -0.987 V
+     - -0.986 V
      - -0.991 V
      - -0.993 V
      - -1.000 V +/- 60 mV
@@ -147,43 +151,50 @@ typical only.
    * - Mean output over ten mismatch seeds
      - 1 uA load
      -
-     - -0.979 to -1.005 V
+     - -0.978 to -1.012 V
      -
      - -1.000 V +/- 60 mV
      - regulate, samples
-   * - Output ripple, peak to peak
+   * - Output ripple, peak to peak, in hold
      - 1 uA load
-     - 17.7 mV
-     - 27.2 mV
-     - 32.7 mV
+     - 19.3 mV
+     - 25.0 mV
+     - 34.1 mV
      - 60 mV
      - regulate
-   * - Supply current, regulating
+   * - Supply current, regulating, in hold
      - 1 uA load
-     - 3.84 uA
-     - 4.53 uA
-     - 5.87 uA
+     - 2.69 uA
+     - 2.82 uA
+     - 3.55 uA
      - 6.5 uA at tt
      - regulate
    * - Supply current, regulating
      - no load
      -
-     - 2.88 uA (unmet)
+     - 1.48 uA
      -
      - 2 uA at tt, stretch
      - noload
    * - Supply current, power-down
-     - EN low
+     - EN low, after a release
      -
-     - 0.28 nA
-     - 48.9 nA
+     - 0.54 nA
+     - 51.8 nA
      - 50 nA at tt; 300 nA at fast, stretch
      - powerdown
    * - Wake-up, EN to within 60 mV of -1.000 V
      - 1 uA load
-     - 6.65 us
+     - 6.66 us
      - 4.14 us
-     - 3.10 us
+     - 3.11 us
+     - 8 us
+     - wakeup
+   * - Wake-up into 50 pF of well
+     - 1 uA load
+     -
+     -
+     - 1.99 us
      - 8 us
      - wakeup
    * - READY after EN rises
@@ -201,30 +212,34 @@ typical only.
      - 2 us
      - release
    * - Output while VDD ramps in 10 us
-     - RST_N and EN low
-     - 5.1 mV
-     - 2.6 mV
-     - 1.6 mV
+     - RST_N and EN low, 1 uA sink scaled with VDD
+     - 18.7 mV
+     - 9.7 mV
+     - 5.6 mV
      - 50 mV
      - poweron
    * - Comparator decision, 1 mV at 0 V
-     - in the generator
-     - 14.3 ns
-     - 6.6 ns
+     - in the generator, pump running
+     - 100 ns (unmet)
+     - 100 ns (unmet)
      - 4.7 ns
      - 20 ns
      - comparator
    * - Least margin of any device to its rating
      - wake-up, regulation, release
-     - +279 mV
-     - +172 mV
-     - -1.68 mV (unmet)
+     - +285 mV
+     - +173 mV
+     - -1.70 mV (unmet)
      - 0 mV
      - stress
 
 The supply currents are the transistors' alone: d_cosim draws no current for
 the sequencer, whose share follows from the flow's power report under
-`Sequencer`_.
+`Sequencer`_. A comparator decision counts as 100 ns, the whole evaluation,
+when it goes the wrong way: at tt and slow the extracted comparator's first
+decision after power-down goes the wrong way at +1 mV, and every later one,
+back to back or after three idle cycles, is right (6.5 ns at tt, 14.1 ns at
+slow at most).
 
 
 Timing
@@ -241,9 +256,14 @@ release --corner tt``, pump and comparator extracted, sequencer in d_cosim).
      - Wake-up (EN rises)
      - Release (EN falls)
    * - READY
-     - rises at the first skip after at least 20 enabled pump cycles:
+     - rises at the first skip after at least 8 enabled pump cycles:
        4.52 us
      - falls at once: 3 ns
+   * - hold (comparator strobed one cycle in four)
+     - rises one CLK edge after READY, and the first strobe follows within
+       four cycles
+     - falls at once, with READY; the clock generator decides every cycle
+       again within about one cycle
    * - clamp_on
      - falls after EN is synchronised: 0.32 us
      - rises two cycles after the pump stops: 0.52 us
@@ -257,8 +277,72 @@ release --corner tt``, pump and comparator extracted, sequencer in d_cosim).
 A wake starts only once the clamp has held the wells for eight cycles, so
 every wake ramps from ground. If EN falls during a wake, the sequencer stops
 the pump, clamps, and starts the next wake from ground. A wake whose first
-skip comes before 20 pump cycles, as it does with no reference, keeps READY
-low until EN falls and rises again.
+skip comes before 8 pump cycles, as it does with no reference, keeps READY
+low until EN falls and rises again. EN rising again in the middle of a
+release waits for the drain and the clamp, and the second wake enters the
+band 7.29 us later at the slow corner (``make wakeup-during-release``,
+transistors, recorded before the hold mode, which does not act on that
+path).
+
+Hold mode
+---------
+
+Once READY has risen, the sequencer raises hold and parks its own clock. A
+divide-by-four prescaler of own devices in the clock generator then opens
+the comparator's clock for one whole low half of CLK in every fourth cycle
+(a strobe), and opens the first gate for the following high half only,
+so a strobe whose decision asks for a pump cycle runs one whole cycle of two
+transfers. Between strobes nothing in the clock generator, the comparator or
+the pump drivers toggles, and the comparator's latch holds its last
+decision. EN falling, RST_N and every wake drop hold at once. Each strobe
+after three idle cycles is a first decision in the comparator's terms, and
+its input offset is measured at every corner (``nbias_comparator_first_offset``,
+extracted, no mismatch): +0.57 mV at tt, +0.36 mV at slow and +0.88 mV at
+fast, so it decides right at 1 mV.
+
+The figures below come from the block bench ``nbias_clkgen_hold`` (clock
+generator schematic, pump and comparator extracted, hold moved at both CLK
+levels and near both edges) and the whole-generator bench ``loadstep``, in
+``signoff run signoff/nbias.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - tt
+     - fast
+     - Limit
+   * - Comparator clock pulses in each four-cycle window
+     - 1
+     - 1
+     - 1
+     - exactly 1
+   * - Shortest comparator clock pulse
+     - 49.5 ns
+     - 49.8 ns
+     - 49.8 ns
+     - 45 ns
+   * - Phase or gate edges between strobes
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Clock generator supply between strobes
+     - 0.247 uA
+     - 0.242 uA
+     - 0.326 uA
+     - 0.15 uA at tt (unmet)
+   * - Clock generator charge per strobe
+     - 0.249 pC
+     - 0.303 pC
+     - 0.454 pC
+     -
+   * - Output excursion from -1.000 V as the 1 uA sink steps on
+     - 14.0 mV
+     - 11.5 mV
+     - 16.8 mV
+     - 60 mV
 
 .. image:: timing.png
    :alt: Wake-up and release timing at tt
@@ -276,7 +360,7 @@ Energy per wake and break-even
 The real-number model (``model/nbias_model.sv``) takes its parameters from
 block runs at each corner, with the pump core and the comparator extracted,
 and runs one hundred sleep-wake cycles. Its wake-up agrees with the
-transistors' within 3.9% at every corner (row model_agreement, 15%). The
+transistors' within 4.1% at every corner (row model_agreement, 15%). The
 figures come from the model bench of ``signoff run signoff/nbias.toml``.
 
 .. list-table::
@@ -293,9 +377,9 @@ figures come from the model bench of ``signoff run signoff/nbias.toml``.
      - 2.98 us
      - model
    * - Wake-up
-     - 6.65 us
+     - 6.66 us
      - 4.14 us
-     - 3.10 us
+     - 3.11 us
      - transistors, model bench
    * - Energy per wake, EN rising to wake-up
      - 0.242 nJ
@@ -307,11 +391,17 @@ figures come from the model bench of ``signoff run signoff/nbias.toml``.
      - 0.0021 uA
      - 1.04 uA
      - transistors (kit cell layout, extracted)
-   * - Supply current holding the wells, the bank's own leakage as load
+   * - Supply current holding the wells in hold, the bank's own leakage as
+       load
+     - 1.28 uA
+     - 1.51 uA
+     - 2.19 uA
+     - model
+   * - The same before the hold mode
      - 3.15 uA
      - 3.33 uA
      - 5.14 uA
-     - model
+     - model, earlier run
 
 There is no break-even sleep time at any corner. The kit has no retention
 flip-flop, so the bank is 8,000 sky130_fd_sc_hd__dfxtp_1, the number whose
@@ -342,14 +432,17 @@ of ``signoff run signoff/nbias.toml``.
      - 0
      - flow
    * - Worst slack, slow and fast
-     - 0.088 ns, 0.085 ns
+     - 0.240 ns, 0.100 ns
      - flow, 5% derate
-   * - Supply current, settled regulation
-     - 0.30 uA
+   * - Supply current, settled hold
+     - 62.5 nA
      - flow power report, typical
    * - Supply current, settled power-down
-     - 5.3 nA
+     - 5.2 nA
      - flow power report, typical
+   * - Failed checks, routed netlist under RST_N from settled hold
+     - 0
+     - Icarus, kit cell models
    * - Failed checks of the sequencer bench and reset test
      - 0
      - Icarus, around the model
@@ -358,8 +451,8 @@ of ``signoff run signoff/nbias.toml``.
      - Icarus
 
 d_cosim draws no current, so add the sequencer's current to the transistor
-figures: at tt, 4.53 + 0.30 uA regulating with 1 uA of load
-and 0.28 + 5.3 nA in power-down.
+figures: at tt, 2.82 + 0.06 uA regulating in hold with 1 uA of load
+and 0.54 + 5.2 nA in power-down.
 
 Hold RST_N low for at least four CLK rising edges at power-up. clamp_on has no
 reset of its own, because RST_N must not turn the clamp on while a pump
@@ -449,13 +542,19 @@ What is not met
 
 These items stand in ``signoff/pending`` and CI prints them:
 
-- Overstress at the fast corner: the least margin is -1.68 mV, at rail nodes
+- Overstress at the fast corner: the least margin is -1.70 mV, at rail nodes
   held about 1 mV past a rail for over 1 ns at the 1.98 V supply.
-- Regulating current with no load, a stretch row: 2.88 uA against 2 uA.
+- The comparator rows at tt and slow: the extracted comparator's first
+  decision after power-down needs +1.61 mV at tt and +3.41 mV at slow, so it
+  goes the wrong way at 1 mV. Strobes after three idle cycles need +0.57,
+  +0.36 and +0.88 mV at tt, slow and fast, and decide right.
+- The clock generator draws 0.242 uA between strobes at tt, against the
+  0.15 uA of the hold budget.
+- A supply ramp slower than about 100 us at fast lifts VNEG past 50 mV
+  before the thick-oxide clamp can conduct (74.5 mV with a 300 us ramp).
 - No break-even sleep time, as above.
-- The extracted comparator needs 1.25 to 1.5 mV for its first decision from
-  its operating point; every later decision is right at 1 mV.
-- The pump's output switch forward-biases its p-well by up to 745 mV at the
-  first handovers of a wake-up, against 0.4 V aimed at.
-- The comparator draws 3.15 uA at tt against its 1.0 uA budget.
-
+- The comparator draws about 3.1 uA at tt while it decides every cycle,
+  against its first budget of 1.0 uA; in hold that averages to about
+  0.8 uA.
+- At the pump's bottom plates the rising plate does not lead the falling
+  one, although the phases keep 0.72 ns of dead time at fast.

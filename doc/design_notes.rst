@@ -307,7 +307,7 @@ Power-down current set by the comparator's last decision
    48.9 nA at fast with go low, of which the comparator takes 43.3 nA
    (its tail switch 27 nA, the decision PMOS 16 nA), and 0.28 nA at tt.
 
-Regulating current with no load over the stretch row (open)
+Regulating current with no load over the stretch row
    Cause: every node of the comparator switches once a cycle at 10 MHz,
    so each fF of its wiring costs about 18 nA. The schematic meets the
    2 uA stretch row at 1.81 uA, of which the comparator itself takes about
@@ -322,9 +322,9 @@ Regulating current with no load over the stretch row (open)
       stuck at one decision).
    3. The redrawn layout, 118 fF: 2.88 uA.
 
-   The row stays unmet and listed, with 2.88 uA as its best figure. Meeting
-   it needs a comparator that spends less charge per decision at the same
-   offset, which the present StrongARM does not.
+   The row stayed unmet with 2.88 uA as its best figure until the hold
+   mode, in which the comparator decides on one cycle in four once READY
+   has risen: ``noload`` at tt now gives 1.48 uA, and the row is met.
 
 Comparator resolve bench gave negative delays
    Cause: the ratioed latch starts in no defined state, so the first
@@ -584,7 +584,9 @@ Rising bottom plate does not lead at the plates (open)
    after the falling plate's. Read from the rising plate leaving 10% of the
    supply to the falling one leaving 90% (``nbias_clkgen_timing``,
    plate_lead_rise_ns and plate_lead_fall_ns), the lead is -0.05 ns at tt
-   and +0.02 to +0.03 ns at fast; the planted fault gives -0.53 ns. A dead-
+   and +0.02 to +0.03 ns at fast with the pump's schematic, and -1.11 ns at
+   tt, -1.56 ns at slow and -0.61 ns at fast with its extracted layout (CI);
+   the planted fault gives -0.53 ns on the schematic. A dead-
    time resistor of twice the length gave +0.27 ns in the block bench only.
    Fix: none yet; the dead-time rows still read ph1 and ph2, and the plate
    figures are printed beside them and listed as review:plate_lead. A
@@ -783,6 +785,21 @@ schematic.
      - Mean output -0.995 V with 7.4 mV sigma, means from -1.018 to
        -0.975 V, lowest and highest output -1.029 and -0.964 V; none outside
        -1.000 V +/- 60 mV. Met.
+   * - ``make comparator-first-offset``
+     - ``nbias_comparator_first_offset`` at tt, slow and fast, extracted,
+       no mismatch (also in CI, row ``strobe_offset``)
+     - Strobe after three idle cycles +0.57, +0.36 and +0.88 mV; third
+       back-to-back decision +0.08, +0.13 and +0.39 mV; first decision
+       after power-down +1.61, +3.41 and +0.93 mV. The strobes meet 1 mV;
+       the first decision after power-down misses at tt and slow (listed).
+   * - ``make poweron-fast-1ms``, and ``poweron`` at fast with 100 us and
+       300 us ramps
+     - ``poweron`` at the fast corner with the supply ramped over 1 ms,
+       100 us and 300 us (F8)
+     - 100 us: 32.2 mV, met. 300 us: 74.5 mV at 0.50 V of supply, missed.
+       1 ms: VNEG passed 50 mV at about 0.2 V of supply and stood at 94 mV
+       at 140 us, when ngspice stopped on a time step too small at 145 us.
+       Listed as poweron_slow_ramp.
    * - ``make wakeup-during-release``
      - ``wakeup`` at the slow corner with EN falling at 9 us, from
        regulation, and rising again 0.5 us later, in the middle of the

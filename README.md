@@ -58,52 +58,67 @@ schematic, the sequencer in d_cosim.
 
 | Figure | Run and bench | Limit | Result | Worst corner | From |
 |---|---|---|---|---|---|
-| Mean output in regulation, 1 uA | nbias, regulate | -1.000 V +/- 60 mV | -0.991 V at tt; -0.987 to -0.993 V over corners | slow | pump and comparator extracted, rest schematic |
-| Mean output, ten mismatch seeds | nbias, regulate | -1.000 V +/- 60 mV | -0.979 to -1.005 V | tt, sample 10 | pump and comparator extracted, rest schematic |
-| Output ripple, 1 uA | nbias, regulate | 60 mV | 32.7 mV | fast | pump and comparator extracted, rest schematic |
-| Supply current regulating, 1 uA | nbias, regulate | 6.5 uA | 4.53 uA | tt | pump and comparator extracted, rest schematic |
-| Wake-up into -1.000 V +/- 60 mV, 1 uA | nbias, wakeup | 8 us | 6.65 us | slow | pump and comparator extracted, rest schematic |
+| Mean output in regulation, 1 uA, in hold | nbias, regulate | -1.000 V +/- 60 mV | -0.991 V at tt; -0.986 to -0.993 V over corners | slow | pump and comparator extracted, rest schematic |
+| Mean output, ten mismatch seeds | nbias, regulate | -1.000 V +/- 60 mV | -0.978 to -1.012 V | tt | pump and comparator extracted, rest schematic |
+| Output ripple, 1 uA, in hold | nbias, regulate | 60 mV | 34.1 mV | fast | pump and comparator extracted, rest schematic |
+| Supply current regulating, 1 uA, in hold | nbias, regulate | 6.5 uA | 2.82 uA | tt | pump and comparator extracted, rest schematic |
+| Output excursion as the 1 uA sink steps on in hold | nbias, loadstep | 60 mV | 16.8 mV | fast | pump and comparator extracted, rest schematic |
+| Wake-up into -1.000 V +/- 60 mV, 1 uA | nbias, wakeup | 8 us | 6.66 us | slow | pump and comparator extracted, rest schematic |
 | Wake-up with the threshold moved +36 mV | nbias, wakeup | 8 us | 4.14 us | tt | pump and comparator extracted, rest schematic |
+| Wake-up into 50 pF of well | nbias, wakeup | 8 us | 1.99 us, lowest output -1.042 V | fast | pump and comparator extracted, rest schematic |
 | Release to within 50 mV of ground | nbias, release | 2 us | 0.79 us | fast | pump and comparator extracted, rest schematic |
-| Output during the supply ramp | nbias, poweron | 50 mV | 5.1 mV | slow | pump and comparator extracted, rest schematic |
-| Supply current in power-down | nbias, powerdown | 50 nA | 0.28 nA | tt | pump and comparator extracted, rest schematic |
-| Least margin to a device rating | nbias, stress | 0 mV | -1.68 mV at fast (unmet, listed); +172 mV at tt, +279 mV at slow | fast | pump and comparator extracted, rest schematic |
-| Comparator, 1 mV at 0 V, in the generator | nbias, comparator | 20 ns | 14.33 ns | slow | comparator extracted |
-| Comparator, 1 mV at 0 V, alone | nbias_comparator, resolve | 20 ns | 14.32 ns | slow | extracted |
+| Output during a 10 us supply ramp, 1 uA sink scaled with VDD | nbias, poweron | 50 mV | 18.7 mV | slow | pump and comparator extracted, rest schematic |
+| Supply current in power-down, reached through a release | nbias, powerdown | 50 nA | 0.54 nA | tt | pump and comparator extracted, rest schematic |
+| Least margin to a device rating | nbias, stress | 0 mV | -1.70 mV at fast (unmet, listed); +173 mV at tt, +285 mV at slow | fast | pump and comparator extracted, rest schematic |
+| Comparator, 1 mV at 0 V, in the generator with the pump running | nbias, comparator | 20 ns | 4.68 ns at fast; 100 ns at tt and slow, the first decision after power-down wrong (unmet, listed) | tt, slow | comparator extracted |
+| Comparator, 1 mV at 0 V, alone | nbias_comparator, resolve | 20 ns | 4.67 ns at fast; 100 ns at tt and slow, as above (unmet, listed) | tt, slow | extracted |
 | Pump charge per transfer into -1.0 V | nbias_pump, transfer | 0.66 to 2.4 pC | 0.739 to 1.481 pC | slow | extracted |
-| Pump phase dead time, both CLK edges | nbias, nbias_clkgen_timing | 0.4 ns | 0.72 ns | fast | pump extracted, clock generator schematic |
-| Power-down current, stretch | nbias, powerdown | 300 nA | 48.9 nA | fast | pump and comparator extracted, rest schematic |
-| Regulating current with no load, stretch | nbias, noload | 2 uA | 2.88 uA (unmet, listed) | tt | pump and comparator extracted, rest schematic |
-| Wake-up, model against transistors | nbias, model | 15% | 3.9% | tt | model; transistors with pump and comparator extracted |
+| Pump phase dead time at ph1 and ph2, both CLK edges | nbias, nbias_clkgen_timing | 0.4 ns | 0.72 ns | fast | pump extracted, clock generator schematic |
+| Comparator clock pulses per strobe window in hold | nbias, nbias_clkgen_hold | exactly 1 | 1 | | pump and comparator extracted, clock generator schematic |
+| Shortest comparator clock pulse in hold | nbias, nbias_clkgen_hold | 45 ns | 49.5 ns | slow | pump and comparator extracted, clock generator schematic |
+| Clock generator and pump between strobes | nbias, nbias_clkgen_hold | 0.15 uA at tt | 0.242 uA (unmet, listed) | tt | pump and comparator extracted, clock generator schematic |
+| Power-down current, stretch | nbias, powerdown | 300 nA | 51.8 nA | fast | pump and comparator extracted, rest schematic |
+| Regulating current with no load, stretch | nbias, noload | 2 uA | 1.48 uA | tt | pump and comparator extracted, rest schematic |
+| Wake-up, model against transistors | nbias, model | 15% | 4.1% | fast | model; transistors with pump and comparator extracted |
 | Wake-up in the model | nbias, model | 8 us | 6.43 us | slow | model |
 | Failed checks, sequencer bench and reset test | nbias, sequencer | 0 | 0 | | Icarus, around the model |
 | Unknown outputs after reset | nbias, sequencer | 0 | 0 | | Icarus |
+| Failed checks, routed sequencer netlist under RST_N | nbias, flow | 0 | 0 | | Icarus, kit cell models |
 | Routing and DRC violations of the sequencer | nbias, flow | 0 | 0 | | OpenROAD flow |
-| Sequencer worst slack, 5% derate | nbias, flow | 0 ns | 0.088 ns slow, 0.085 ns fast | | OpenROAD flow |
+| Sequencer worst slack, 5% derate | nbias, flow | 0 ns | 0.240 ns slow, 0.100 ns fast | | OpenROAD flow |
 
 The supply currents are the transistors' alone, since d_cosim draws no
-current. The flow's power report at typical adds 0.30 uA for the
-sequencer in settled regulation and 5.3 nA in settled power-down.
+current. The flow's power report at typical adds 62.5 nA for the
+sequencer in settled hold and 5.2 nA in settled power-down.
 
-`powerdown` also prints the current of each block. At the fast corner the
-comparator takes 43.3 nA of the 48.9 nA (its tail switch 27 nA) and the clock
-generator 2.5 nA.
+In hold the comparator decides on one CLK cycle in four (the model bench
+prints comparator_duty = 0.25 at every corner), which took the regulating
+current at tt from 4.53 to 2.82 uA and the no-load current from 2.88 to
+1.48 uA. `powerdown` also prints the current of each block. At the fast
+corner the comparator takes 43.2 nA of the 51.8 nA and the clock generator
+4.6 nA.
 
-Two rows miss, each after recorded attempts (see `doc/design_notes.rst`):
+These rows miss, each after recorded attempts (see `doc/design_notes.rst`),
+and are listed in `signoff/pending`:
 
 - Overstress at the fast corner, by under 2 mV. There the supply equals the
   1.98 V rating of the thin-oxide devices, and rail nodes held about 1 mV
   past a rail for over 1 ns fail it.
-- The no-load stretch row, at 2.88 uA. The comparator's 118 fF of extracted
-  wiring switches every cycle, on top of the 1.81 uA that the schematic draws.
+- Both comparator rows at tt and slow. The benches now read every decision
+  against vfb, and the extracted comparator's first decision after
+  power-down needs +1.61 mV at tt and +3.41 mV at slow; every back-to-back
+  decision and every strobe after three idle cycles is right at 1 mV.
+- The clock generator's current between strobes, 0.242 uA at tt against the
+  0.15 uA that the hold budget gives it.
 
 The model bench finds no break-even sleep time at any corner: a bank of
 8,000 kit flip-flops, whose p-wells make the 100 pF load, saves at most
-1.04 uA (fast) under -1.000 V of well bias, less than the generator draws
-to hold it. These are listed in `signoff/pending` with the other open
-items: the extracted comparator's first decision from its DC operating
-point, the pump's forward bias at its first handovers, and the comparator's
-current against its budget.
+1.04 uA (fast) under -1.000 V of well bias, less than the 2.19 uA that the
+generator draws in hold with the bank's own well current as its load (1.51
+uA at tt). The hold mode took that draw down from 5.14 uA at fast and
+3.33 uA at tt. This is listed in `signoff/pending` with the other open
+items: a supply ramp slower than about 100 us at fast, the comparator's
+current against its first budget, and the lead of the rising bottom plate.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions,
 characteristics over the three corners, timing, energy per wake and the
@@ -137,6 +152,7 @@ GDS.
 | Input-pair finger wired to the wrong input | tests/faults/comparator_swapped_finger.patch | nbias_comparator, LVS |
 | Both flying capacitors drawn and netlisted at half their size | tests/faults/pump_half_flying_capacitor.patch | nbias, row model_wakeup (the model's wake-up at slow) |
 | Clamp raised in the same cycle as pump_en falls | tests/faults/sequencer_clamp_same_cycle.patch | nbias, row sequencer_bench |
+| READY raised on the 20th pumped cycle, with the output still on its ramp | tests/faults/sequencer_ready_early.patch | nbias, row sequencer_bench |
 
 ## Getting started
 
