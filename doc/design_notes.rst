@@ -583,7 +583,7 @@ Rising bottom plate does not lead at the plates (open)
    because the rising plate's current-limited driver starts about 0.8 ns
    after the falling plate's. Read from the rising plate leaving 10% of the
    supply to the falling one leaving 90% (``nbias_clkgen_timing``,
-   plate_lead_rise_ns and plate_lead_fall_ns), the lead is -0.05 ns at tt
+   plate_lead_rise_ns and plate_lead_fall_ns), the plate lead is -0.05 ns at tt
    and +0.02 to +0.03 ns at fast with the pump's schematic, and -1.11 ns at
    tt, -1.56 ns at slow and -0.61 ns at fast with its extracted layout (CI);
    the planted fault gives -0.53 ns on the schematic. A dead-

@@ -118,7 +118,8 @@ generator draws in hold with the bank's own well current as its load (1.51
 uA at tt). The hold mode took that draw down from 5.14 uA at fast and
 3.33 uA at tt. This is listed in `signoff/pending` with the other open
 items: a supply ramp slower than about 100 us at fast, the comparator's
-current against its first budget, and the lead of the rising bottom plate.
+current against its first budget, and the rising bottom plate, which does not
+lead the falling one.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions,
 characteristics over the three corners, timing, energy per wake and the
