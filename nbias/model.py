@@ -182,6 +182,22 @@ def assemble(deck, folder, header, netlist):
     return run
 
 
+def log_faults(text):
+    """Lines of an ngspice log that report an error, a failure or an interruption."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    faults = []
+    for index, line in enumerate(lines):
+        if not re.search(r"\berror\b|\bfailed\b|simulation interrupted", line, re.IGNORECASE):
+            continue
+        # Accept a pause that a stop condition of the deck asked for
+        asked = (index >= 2 and line.endswith("simulation interrupted")
+                 and lines[index - 1] == "doAnalyses: pause requested"
+                 and lines[index - 2].split(":", 1)[-1].strip().startswith("condition met: stop"))
+        if not asked:
+            faults.append(line)
+    return faults
+
+
 def simulate(name, deck, work, header, netlist):
     """Run one deck in its own folder and return what it printed."""
     folder = os.path.join(work, name)
@@ -196,8 +212,7 @@ def simulate(name, deck, work, header, netlist):
         text = log.read()
     if result.returncode != 0:
         raise ModelError(f"{name}: ngspice exited with {result.returncode}, see {folder}/run.log")
-    faults = [line for line in text.splitlines()
-              if re.search(r"\berror\b|\bfailed\b|simulation interrupted", line, re.IGNORECASE)]
+    faults = log_faults(text)
     if faults:
         raise ModelError(f"{name}: {faults[0].strip()} (see {folder}/run.log)")
     progress(f"{name} done in {time.monotonic() - started:.0f} s")

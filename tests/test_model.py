@@ -184,3 +184,16 @@ def test_kit_cells_fails_on_an_unknown_cell():
     assert ".subckt sky130_fd_sc_hd__inv_1 " in model.kit_cells({"sky130_fd_sc_hd__inv_1"}).lower()
     with pytest.raises(model.ModelError, match="no cell"):
         model.kit_cells({"sky130_fd_sc_hd__no_such_cell"})
+
+
+def test_log_faults_accepts_a_requested_stop():
+    with open(case("ngspice_stopped.log")) as log:
+        assert model.log_faults(log.read()) == []
+
+
+def test_log_faults_reports_an_interruption_without_a_stop():
+    with open(case("ngspice_interrupted.log")) as log:
+        faults = model.log_faults(log.read())
+    assert "Error: measure  t_wake  (WHEN) : out of interval" in faults
+    assert "tran simulation interrupted" in faults
+

@@ -36,7 +36,7 @@ Cload vneg 0 100p
 .control
 set num_threads=1
 save v(CLK) v(ph1) v(ph2) v(xpump.b1) v(xpump.b2) v(cmp_clk) i(Vdd_clock) i(Vdd_source) v(xclkgen.clock) v(xclkgen.clock_n) v(xclkgen.pump_clock)
-tran 0.02n 6u
+tran 0.05n 6u
 
 echo "clock generator: edges after CLK in an enabled cycle (CLK rises at 850 ns)"
 meas tran clk_rise when v(CLK)=0.9 rise=1 from=0.84u

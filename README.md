@@ -151,9 +151,14 @@ GDS.
 |---|---|---|
 | Dead-time receiver of the clock generator fed ahead of its RC | tests/faults/clkgen_no_dead_time.patch | nbias, row clkgen_dead_time_rise |
 | Input-pair finger wired to the wrong input | tests/faults/comparator_swapped_finger.patch | nbias_comparator, LVS |
-| Both flying capacitors drawn and netlisted at half their size | tests/faults/pump_half_flying_capacitor.patch | nbias, row model_wakeup (the model's wake-up at slow) |
+| Both flying capacitors drawn and netlisted at half their size | tests/faults/pump_half_flying_capacitor.patch | nbias_pump, row charge_per_transfer (0.52 pC at tt, 0.36 pC at slow) |
 | Clamp raised in the same cycle as pump_en falls | tests/faults/sequencer_clamp_same_cycle.patch | nbias, row sequencer_bench |
 | READY raised on the 20th pumped cycle, with the output still on its ramp | tests/faults/sequencer_ready_early.patch | nbias, row sequencer_bench |
+
+The pump's fault runs in the pump's own configuration, in 12 s; in nbias it would rerun the
+model bench at three corners. The model's wake-up follows the charge per transfer in its own
+test (tests/test_model.py, case model_flat_pump_half), which feeds it a table and not an
+extracted pump.
 
 ## Getting started
 
