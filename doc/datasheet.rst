@@ -328,7 +328,7 @@ levels and near both edges) and the whole-generator bench ``loadstep``, in
      - 0
      - 0
      - 0
-   * - Clock generator supply between strobes
+   * - Clock generator and pump supply between strobes
      - 0.247 uA
      - 0.242 uA
      - 0.326 uA
@@ -548,8 +548,8 @@ These items stand in ``signoff/pending`` and CI prints them:
   decision after power-down needs +1.61 mV at tt and +3.41 mV at slow, so it
   goes the wrong way at 1 mV. Strobes after three idle cycles need +0.57,
   +0.36 and +0.88 mV at tt, slow and fast, and decide right.
-- The clock generator draws 0.242 uA between strobes at tt, against the
-  0.15 uA of the hold budget.
+- The clock generator and the pump draw 0.242 uA between strobes at tt,
+  against the 0.15 uA of the hold budget.
 - A supply ramp slower than about 100 us at fast lifts VNEG past 50 mV
   before the thick-oxide clamp can conduct (74.5 mV with a 300 us ramp).
 - No break-even sleep time, as above.

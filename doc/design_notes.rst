@@ -569,14 +569,47 @@ Gated enables held 1 mV past VDD at fast
 
 Prescaler current over its budget (open)
    Cause: with two static flip-flops one of them changes state every cycle,
-   and an idle cycle takes 24 fC at tt: 10.6 fC in the flip-flops, 9.8 fC
-   in the state logic and 5.9 fC in the prescale clock's inverter. The
-   clock generator draws 0.238 uA between strobes at tt against the
-   0.15 uA of the hold budget (``nbias_clkgen_hold``), 0.198 uA at slow
-   and 0.320 uA at fast. Outside hold its two latches on cclk add about
-   0.09 uA to the ungated current.
-   Fix: none yet; listed. A counter of two TSPC stages whose input order
-   leaves no stack node floating is the next attempt.
+   and the cycle that the row reads, the second after a strobe, takes
+   24.2 fC at tt: 7.1 fC in the prescale clock's inverter, which drives
+   eight transmission-gate gates, 8.0 fC in the state logic, most of it
+   window_next charging master1, and 8.5 fC in the flip-flops. The clock
+   generator and the pump draw 0.242 uA between strobes at tt against the
+   0.15 uA of the hold budget (``nbias_clkgen_hold``), 0.247 uA at slow
+   (0.049 uA of it the pump's) and 0.326 uA at fast. Outside hold its two
+   latches on cclk add about 0.09 uA to the ungated current.
+   Tried, as counters with the same state logic and loads on a prescale
+   clock from the bench's CLK driver (today's counter there: 24.4 fC in
+   that cycle and 25.3 fC a cycle on average at tt):
+
+   - Two negative-edge TSPC stages: 17.3 fC in that cycle at tt with each
+     clocked device at the rail side of its stack, 18.7 fC with it at the
+     output side. Stack and precharged nodes sit up to 0.31 V past a rail
+     for over 1 ns at every corner, and at fast the counter divides by
+     three and draws up to 259 fC a cycle, since hot leakage empties its
+     dynamic nodes within a half cycle. No TSPC stage holds its state with
+     the clock parked, as normal mode and power-down need.
+   - Latches written by NMOS stacks into cross-coupled pairs, the masters
+     footed on the prescale clock and the slaves on its inverse: they count
+     at every corner with no node past a rail and cut the inverter's share
+     to 3.4 fC, but take 34.8 fC a cycle at tt (30.1 at slow, 41.9 at
+     fast), since every flip fights the pair.
+   - Pass-gate latches without the inverse clock: with cross-coupled pairs
+     33.2 fC a cycle at tt, the writes dragging stage_held to 1.13 V; with
+     keepers over 4 um always-on devices the counter never leaves its first
+     state. Transmission-gate writes over the same keepers take 50.8 fC and
+     hold storage nodes 8 to 22 mV past a rail.
+   - A 0.5 to 4 um device in series with each master feedback inverter:
+     no saving, and master nodes held up to 10 mV past a rail.
+   - window_next passed from stage_n through a gate with a pull-up, in
+     place of stage_held and its inverter: 0.248 uA at tt in
+     ``nbias_clkgen_hold``, since stage_n then charges master1 as well.
+
+   Fix: none yet; listed. The inverse clock and one flip-flop toggle with
+   its fan-out take about 16 fC of that cycle, so no static divide-by-four
+   of minimum devices clocked from CLK at 10 MHz reaches the 15 fC a cycle
+   of the budget, and no dynamic one both holds its state parked and stays
+   within the rails. The row needs about 0.25 uA at tt for this prescaler,
+   or a prescaler clocked below CLK.
 
 Rising bottom plate does not lead at the plates (open)
    Cause: the dead time of 0.8 ns at ph1 and ph2 is used up at the plates,
