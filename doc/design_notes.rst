@@ -575,7 +575,10 @@ Prescaler current over its budget (open)
    window_next charging master1, and 8.5 fC in the flip-flops. The clock
    generator and the pump draw 0.242 uA between strobes at tt against the
    0.15 uA of the hold budget (``nbias_clkgen_hold``), 0.247 uA at slow
-   (0.049 uA of it the pump's) and 0.326 uA at fast. Outside hold its two
+   and 0.326 uA at fast. At slow 0.049 uA of it is the pump's: the tail
+   of a pumping strobe's precharge, 135 nA in the second cycle after the
+   strobe and 9 nA in the third, read from the same run; the pump draws
+   0.01 uA after a skipping strobe. Outside hold its two
    latches on cclk add about 0.09 uA to the ungated current.
    Tried, as counters with the same state logic and loads on a prescale
    clock from the bench's CLK driver (today's counter there: 24.4 fC in
