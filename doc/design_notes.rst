@@ -578,7 +578,7 @@ Prescaler current over its budget (open)
    and 0.326 uA at fast. At slow 0.049 uA of it is the pump's: the tail
    of a pumping strobe's precharge, 135 nA in the second cycle after the
    strobe and 9 nA in the third, read from the same run; the pump draws
-   0.01 uA after a skipping strobe. Outside hold its two
+   0.01 nA in that cycle after a skipping strobe. Outside hold its two
    latches on cclk add about 0.09 uA to the ungated current.
    Tried, as counters with the same state logic and loads on a prescale
    clock from the bench's CLK driver (today's counter there: 24.4 fC in
