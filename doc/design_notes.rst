@@ -235,38 +235,113 @@ Systematic offset of the redrawn comparator
    fast and slow (no mismatch, extracted), against 0.01 mV on the
    schematic. With one empty track it was -0.36, +0.64 and -0.67 mV.
 
-First decision of the extracted comparator (open)
-   Cause: started from its DC operating point, the extracted comparator
-   needs 1.25 to 1.5 mV for its first decision at tt, and every later one
-   goes the right way at 1 mV (``nbias_comparator_resolve``, extracted;
-   the bench expects all four right, and misses at tt and at four
-   crossings). The common source starts the first evaluation at 0.67 V
-   instead of 0.99 V, and the remaining imbalances then weigh differently:
-   making all mirror capacitances equal gives a right first decision. The
-   largest left is 0.36 fF more between oa and xb than between ob and xa:
-   in the A B B A order the xb drains' stubs cross the oa and ob tracks,
-   and the xa drains' do not.
-   Tried: running every pair net's stub across all the pair tracks of its
-   channel, and the oa and ob tracks of channel 1 out past the xa drains,
-   so that each stub crosses the same tracks as its mirror's; and moving
-   the first oa and ob spines from 0.8 to 2.0 um off the centre line. Both
-   left oa-xb 0.19 to 0.34 fF above ob-xa and moved the steady-state
-   offset to -1 to -7 mV, so neither was kept.
-   Fix: none yet; in the generator the first decision after bias_en comes
-   far from the threshold, but the block bench's miss is listed. A cross-
-   coupled quad of the input pair, whose xa and xb wiring can be mirror
-   images, is the next step.
+First decision of the extracted comparator
+   Cause: the comparator holds its reset state in power-down, with xa, xb,
+   oa and ob at 0 V as after any reset, but its common source floats there
+   and settles where the tail switch's leakage meets the input pair's. The
+   first evaluation after power-down starts with cs at 0.67 V at tt, a
+   strobe after three idle cycles at 0.87 V and a back-to-back decision at
+   0.98 V (``nbias_comparator_resolve``, extracted). The larger rise of cs
+   then weighs the wiring's remaining imbalances differently: the first
+   decision after power-down needed +1.61, +3.41 and +0.93 mV at tt, slow
+   and fast, an idle strobe +0.57, +0.36 and +0.88 mV, and a back-to-back
+   decision +0.08, +0.13 and +0.39 mV (``nbias_comparator_first_offset``,
+   extracted, no mismatch). Making every mirror capacitance equal gives
+   -0.01 mV for both at every corner. Made equal one pair at a time, cs-oa,
+   0.15 fF above cs-ob, moves the power-down figure and hardly the
+   back-to-back one: it is half of the difference between them at tt and
+   slow.
+   Attempts, each on the extracted comparator without mismatch:
 
-   Measured since, with the comparator benches reading each decision
-   against vfb - vzero (``nbias_comparator_first_offset``, extracted, no
-   mismatch): the first decision after power-down needs +1.61 mV at tt,
-   +3.41 mV at slow and +0.93 mV at fast, a strobe after three idle cycles
-   +0.57, +0.36 and +0.88 mV, and the third of a run of back-to-back
-   decisions +0.08, +0.13 and +0.39 mV. The idle strobe of the hold mode
-   therefore decides right at 1 mV at every corner, and only the first
-   decision after power-down misses, which fails the ``comparator`` and
-   ``resolve`` rows at tt and slow (listed).
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 50
 
+      * - Change
+        - Result
+      * - Every pair net's stub across all the pair tracks of its channel,
+          with the oa and ob tracks of channel 1 out past the xa drains
+        - oa-xb still 0.19 to 0.34 fF above ob-xa, back-to-back offset
+          -1 to -7 mV; not kept
+      * - First oa and ob spines 2.0 um off the centre line, not 0.8 um
+        - as above; not kept
+      * - cs and tail pulled to VSS in reset (NMOS 0.42/0.15 um each), so
+          that every evaluation starts alike
+        - every decision needs +8.54 mV at tt: the full rise of cs weighs
+          the imbalances still more; not kept
+      * - Tail switch driven by its own fast inverter, so that cs charges
+          before xa and xb are released; with Mresetn L = 2 um as well
+        - power-down minus back-to-back offset from 1.53 to 0.87 and
+          0.61 mV at tt, from 3.28 to 2.25 and 1.36 mV at slow; the
+          back-to-back offset moved to -1.96 mV, and the tail feeds the
+          reset devices during the overlap; not kept
+      * - cs metal4 strip over the ob track of channel 1
+        - cs-oa rose as much as cs-ob (0.09 fF each); not kept
+      * - cs metal4 segment at x = +6.0 um, the mirror image of the cs spine
+          down to channel 2
+        - ob 0.12, oa 0.06 and xa 0.08 fF to the segment; not kept
+      * - The ob piece of the fix below, 3.86 um long, with the 0.8 um xa
+          trim
+        - -4.37 mV after power-down and -2.80 mV back-to-back at tt: ob-xa
+          rose by 0.22 fF; shortened
+
+   Holding cs near 1 V in power-down is not an option: the pair's
+   subthreshold current drains it by 0.11 V within 400 ns at tt, and a
+   source to replace that would dominate the power-down current.
+   Fix: an ob piece of metal3, 1.86 um long, on the empty track below cs in
+   channel 1, left of the centre line, joined to the first ob spine
+   (``layout/nbias_comparator.tcl``). It takes cs-ob 0.04 fF above cs-oa
+   and ob-xa 0.12 fF nearer oa-xb. The xa trim went from 0.8 to 0.2 um to
+   keep the back-to-back offset. Figures (extracted, no mismatch):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 52 16 16 16
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - First decision after power-down (``nbias_comparator_first_offset``)
+        - +0.15 mV
+        - -0.13 mV
+        - +0.06 mV
+      * - Strobe after three idle cycles (same bench, ``strobe_offset``)
+        - +0.01 mV
+        - +0.06 mV
+        - +0.06 mV
+      * - Third back-to-back decision (same bench)
+        - -0.04 mV
+        - +0.06 mV
+        - -0.04 mV
+      * - Offset after three evaluations (``nbias_comparator_offset``)
+        - -0.25 mV
+        - -0.15 mV
+        - -0.20 mV
+      * - ``resolve``, all 9 decisions right, worst
+        - 6.78 ns
+        - 15.42 ns
+        - 4.78 ns
+      * - Comparator current (``resolve``)
+        - 3.20 uA
+        - 3.22 uA
+        - 4.66 uA
+      * - ``comparator`` in the generator, all 18 decisions right, worst
+        - 6.68 ns
+        - 15.43 ns
+        - 4.74 ns
+
+   The worst decision at slow is now the first after power-down, which
+   starts from the lowest cs. The current is unchanged: 3.19 against
+   3.21 uA at tt with a +2 mV first step, so that both layouts decide
+   alike, and 4.66 against 4.72 uA at fast. ``powerdown`` at fast
+   (51.83 nA) and ``stress`` at fast (-1.66 mV, against -1.70 mV) are as
+   before. At the crossings every decision of ``nbias_comparator_resolve``
+   is right (at most 15.03 ns, slow_cold), and the first decision after
+   power-down needs -0.13, -0.06 and +0.39 mV at slow_cold, fast_hot_low
+   and fast_cold_high (the same bench's deck at those corners, against
+   +3.43, +0.18 and +1.91 mV before). Rerun ``make comparator-first-offset``
+   and the crossings after any change to the wiring of channel 1.
 
 Keeper of the comparator's latch kicked below ground
    Cause: with the extracted comparator in ``stress`` at fast, stateb was

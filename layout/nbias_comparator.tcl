@@ -379,11 +379,13 @@ proc shared_track {channel net} {
     return 0
 }
 
-# Run the xa track of channel 1 0.8 um further out at each end
+# Run the xa track of channel 1 0.2 um further out at each end
 # The input pair runs at about 1.2 V of overdrive, so 1 fF of imbalance
-# between xa and xb moves the offset by about 29 mV. The trim leaves -0.11,
-# +0.25 and -0.08 mV at tt, fast and slow (nbias_comparator_offset, extracted).
-set trim(1,xa) 0.8
+# between xa and xb moves the offset by about 29 mV. The trim was 0.8 um
+# before the ob piece below, which couples ob to xa as well. Both leave
+# -0.25, -0.15 and -0.20 mV at tt, slow and fast (nbias_comparator_offset,
+# extracted).
+set trim(1,xa) 0.2
 
 # Widen a pair net's span to its own mirror image
 # Both nets of a pair then cross the same stubs, unless the pair shares one track.
@@ -476,6 +478,24 @@ foreach net [array names spine_x] {
         }
     }
 }
+
+# Run a piece of ob beside the cs track of channel 1
+# Balance the first decision after power-down: cs then starts the evaluation
+# at 0.67 V instead of 0.98 V (tt), and its larger rise reaches oa through
+# more coupling than ob. The piece lies on the empty track below cs, left of
+# the centre line, and joins the first ob spine. Its length sets cs-ob
+# against cs-oa; its coupling to xa and the xa trim above set the steady
+# offset. The first decision after power-down then needs +0.15, -0.13 and
+# +0.06 mV at tt, slow and fast (nbias_comparator_first_offset, extracted).
+set ob_spine [lindex $spine_x(ob) 0 0]
+set ob_piece_start -2.3
+set ob_piece_end [expr {$ob_spine + 0.36}]
+set ob_piece_y [expr {[track 1 cs] - $pitch}]
+if {[lindex $tracks(1) [expr {[lsearch $tracks(1) cs] + 1}]] ne "-"} {
+    error "channel 1 has no empty track below cs for the ob piece"
+}
+rect metal3 $ob_piece_start [expr {$ob_piece_y - 0.17}] $ob_piece_end [expr {$ob_piece_y + 0.17}]
+cut via3 [expr {$ob_spine - 0.16}] [expr {$ob_piece_y - 0.16}] [expr {$ob_spine + 0.16}] [expr {$ob_piece_y + 0.16}]
 
 # Check that nets sharing a track keep apart
 set faults 0
