@@ -220,8 +220,8 @@ typical only.
      - poweron
    * - Comparator decision, 1 mV at 0 V
      - in the generator, pump running
-     - 100 ns (unmet)
-     - 100 ns (unmet)
+     - 15.4 ns
+     - 6.7 ns
      - 4.7 ns
      - 20 ns
      - comparator
@@ -236,10 +236,9 @@ typical only.
 The supply currents are the transistors' alone: d_cosim draws no current for
 the sequencer, whose share follows from the flow's power report under
 `Sequencer`_. A comparator decision counts as 100 ns, the whole evaluation,
-when it goes the wrong way: at tt and slow the extracted comparator's first
-decision after power-down goes the wrong way at +1 mV, and every later one,
-back to back or after three idle cycles, is right (6.5 ns at tt, 14.1 ns at
-slow at most).
+when it goes the wrong way. Every decision of the extracted comparator at
+1 mV is right at every corner: the first after power-down, back to back and
+after three idle cycles.
 
 
 Timing
@@ -297,7 +296,7 @@ the pump drivers toggles, and the comparator's latch holds its last
 decision. EN falling, RST_N and every wake drop hold at once. Each strobe
 after three idle cycles is a first decision in the comparator's terms, and
 its input offset is measured at every corner (``nbias_comparator_first_offset``,
-extracted, no mismatch): +0.57 mV at tt, +0.36 mV at slow and +0.88 mV at
+extracted, no mismatch): +0.01 mV at tt, +0.06 mV at slow and +0.06 mV at
 fast, so it decides right at 1 mV.
 
 The figures below come from the block bench ``nbias_clkgen_hold`` (clock
@@ -544,10 +543,6 @@ These items stand in ``signoff/pending`` and CI prints them:
 
 - Overstress at the fast corner: the least margin is -1.70 mV, at rail nodes
   held about 1 mV past a rail for over 1 ns at the 1.98 V supply.
-- The comparator rows at tt and slow: the extracted comparator's first
-  decision after power-down needs +1.61 mV at tt and +3.41 mV at slow, so it
-  goes the wrong way at 1 mV. Strobes after three idle cycles need +0.57,
-  +0.36 and +0.88 mV at tt, slow and fast, and decide right.
 - The clock generator and the pump draw 0.242 uA between strobes at tt,
   against the 0.15 uA of the hold budget.
 - A supply ramp slower than about 100 us at fast lifts VNEG past 50 mV

@@ -234,6 +234,8 @@ Systematic offset of the redrawn comparator
    further out at each end. The offset is -0.11, +0.25 and -0.08 mV at tt,
    fast and slow (no mismatch, extracted), against 0.01 mV on the
    schematic. With one empty track it was -0.36, +0.64 and -0.67 mV.
+   Since the ob piece of the next note the xa trim is 0.2 um, and the
+   offset -0.25, -0.20 and -0.15 mV at tt, fast and slow.
 
 First decision of the extracted comparator
    Cause: the comparator holds its reset state in power-down, with xa, xb,
@@ -856,11 +858,11 @@ schematic.
      - ``stress``, ``wakeup`` and the shortest bench of each block at five
        crossings of the ranges, with the pump and the comparator extracted
        (see the table below)
-     - Every block works at every crossing, but the extracted comparator
-       misses the first of its four decisions at 1 mV in
-       ``nbias_comparator_resolve`` at four crossings and at tt, and makes
-       every later one (see "First decision of the extracted comparator";
-       listed). ``stress`` misses by -2.8 mV at fast_cold_high and -3.0 mV
+     - Every block works at every crossing. The extracted comparator
+       first missed the first of its decisions at 1 mV in
+       ``nbias_comparator_resolve`` at four crossings and at tt; since the
+       fix in "First decision of the extracted comparator" it makes every
+       decision at every crossing (rerun of that bench alone). ``stress`` misses by -2.8 mV at fast_cold_high and -3.0 mV
        at ff_passives_slow, rail items as at the fast corner. Listed under
        the overstress row. The pump's first handovers forward-bias the
        output switch by 419 to 748 mV, listed as
@@ -899,10 +901,11 @@ schematic.
    * - ``make comparator-first-offset``
      - ``nbias_comparator_first_offset`` at tt, slow and fast, extracted,
        no mismatch (also in CI, row ``strobe_offset``)
-     - Strobe after three idle cycles +0.57, +0.36 and +0.88 mV; third
-       back-to-back decision +0.08, +0.13 and +0.39 mV; first decision
-       after power-down +1.61, +3.41 and +0.93 mV. The strobes meet 1 mV;
-       the first decision after power-down misses at tt and slow (listed).
+     - Strobe after three idle cycles +0.01, +0.06 and +0.06 mV; third
+       back-to-back decision -0.04, +0.06 and -0.04 mV; first decision
+       after power-down +0.15, -0.13 and +0.06 mV. All meet 1 mV (before
+       the ob piece: +0.57, +0.36, +0.88; +0.08, +0.13, +0.39; +1.61,
+       +3.41, +0.93 mV).
    * - ``make poweron-fast-1ms``, and ``poweron`` at fast with 100 us and
        300 us ramps
      - ``poweron`` at the fast corner with the supply ramped over 1 ms,
@@ -983,12 +986,12 @@ and every other block is its schematic.
      - 2.91
      - 4.73
      - 3.26
-   * - ``nbias_comparator_resolve`` at 1 mV (ns)
-     - first decision missed
-     - 6.98
-     - first decision missed
-     - first decision missed
-     - first decision missed
+   * - ``nbias_comparator_resolve`` at 1 mV (ns), every decision right
+     - 15.03
+     - 6.92
+     - 4.64
+     - 15.03
+     - 4.64
    * - ``nbias_divider_step`` DC ratio
      - 0.5034
      - 0.5034

@@ -202,9 +202,11 @@ A case that is still open stands in ``signoff/pending``.
        post prints decisions_wrong. The benches cover back-to-back
        decisions, strobes after three idle cycles and the first decision
        after power-down, with the pump running in ``comparator``. The
-       extracted comparator's first decision after power-down goes the
-       wrong way at +1 mV at tt and slow (offset +1.61 and +3.41 mV), so
-       both rows are listed; its idle strobes are right at every corner.
+       extracted comparator's first decision after power-down then went
+       the wrong way at +1 mV at tt and slow (offset +1.61 and +3.41 mV).
+       An ob piece beside cs in the layout's first channel balances the
+       larger rise of cs after power-down: +0.15, -0.13 and +0.06 mV at
+       tt, slow and fast, and every decision right in both rows.
      - ``tests/test_post.py``, ``comparator`` and ``resolve`` at every
        corner, and ``nbias_comparator_first_offset`` in
        ``signoff/nbias_comparator.toml``.

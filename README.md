@@ -70,8 +70,8 @@ schematic, the sequencer in d_cosim.
 | Output during a 10 us supply ramp, 1 uA sink scaled with VDD | nbias, poweron | 50 mV | 18.7 mV | slow | pump and comparator extracted, rest schematic |
 | Supply current in power-down, reached through a release | nbias, powerdown | 50 nA | 0.54 nA | tt | pump and comparator extracted, rest schematic |
 | Least margin to a device rating | nbias, stress | 0 mV | -1.70 mV at fast (unmet, listed); +173 mV at tt, +285 mV at slow | fast | pump and comparator extracted, rest schematic |
-| Comparator, 1 mV at 0 V, in the generator with the pump running | nbias, comparator | 20 ns | 4.68 ns at fast; 100 ns at tt and slow, the first decision after power-down wrong (unmet, listed) | tt, slow | comparator extracted |
-| Comparator, 1 mV at 0 V, alone | nbias_comparator, resolve | 20 ns | 4.67 ns at fast; 100 ns at tt and slow, as above (unmet, listed) | tt, slow | extracted |
+| Comparator, 1 mV at 0 V, in the generator with the pump running | nbias, comparator | 20 ns | 15.4 ns, all 18 decisions right | slow | comparator extracted |
+| Comparator, 1 mV at 0 V, alone | nbias_comparator, resolve | 20 ns | 15.4 ns, all 9 decisions right | slow | extracted |
 | Pump charge per transfer into -1.0 V | nbias_pump, transfer | 0.66 to 2.4 pC | 0.739 to 1.481 pC | slow | extracted |
 | Pump phase dead time at ph1 and ph2, both CLK edges | nbias, nbias_clkgen_timing | 0.4 ns | 0.72 ns | fast | pump extracted, clock generator schematic |
 | Comparator clock pulses per strobe window in hold | nbias, nbias_clkgen_hold | exactly 1 | 1 | | pump and comparator extracted, clock generator schematic |
@@ -104,10 +104,6 @@ and are listed in `signoff/pending`:
 - Overstress at the fast corner, by under 2 mV. There the supply equals the
   1.98 V rating of the thin-oxide devices, and rail nodes held about 1 mV
   past a rail for over 1 ns fail it.
-- Both comparator rows at tt and slow. The benches now read every decision
-  against vfb, and the extracted comparator's first decision after
-  power-down needs +1.61 mV at tt and +3.41 mV at slow; every back-to-back
-  decision and every strobe after three idle cycles is right at 1 mV.
 - The clock generator's current between strobes, 0.242 uA at tt against the
   0.15 uA that the hold budget gives it.
 
