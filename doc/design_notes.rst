@@ -41,8 +41,9 @@ Pump wasted supply current in a long dead time
    (``nbias_pump_charge``).
    Fix: a dead time of 0.5 to 0.9 ns, first from two kit delay cells and
    now from one RC stage (see the delay chain below), which gave 1.32
-   there. The rising plate still leads at every corner
-   (``nbias_clkgen_timing``).
+   there. The rising phase still leads at ph1 and ph2 at every corner
+   (``nbias_clkgen_timing``); at the plates it does not (see "Rising bottom
+   plate does not lead at the plates").
 
 Uneven handover delay on the two CLK edges
    Cause: the first long-channel inverter of the 10 ns delay had a weak
@@ -699,12 +700,109 @@ Rising bottom plate does not lead at the plates (open)
    plate_lead_rise_ns and plate_lead_fall_ns), the plate lead is -0.05 ns at tt
    and +0.02 to +0.03 ns at fast with the pump's schematic, and -1.11 ns at
    tt, -1.56 ns at slow and -0.61 ns at fast with its extracted layout (CI);
-   the planted fault gives -0.53 ns on the schematic. A dead-
-   time resistor of twice the length gave +0.27 ns in the block bench only.
-   Fix: none yet; the dead-time rows still read ph1 and ph2, and the plate
-   figures are printed beside them and listed as review:plate_lead. A
-   longer dead-time resistor needs the pump's charge, ``stress`` and
-   ``regulate`` rerun, since both plates are then high together for longer.
+   the planted fault gives -0.53 ns on the schematic. A longer dead time
+   gains less than its own length: while the other plate is still high,
+   the rising plate's output switch holds its top plate at VNEG, so the
+   rising plate leaves 10% only once its driver is fully on, 3.3 to 3.6 ns
+   after ph1 at tt and 6.0 to 6.4 ns at slow (2.6 and 3.7 ns with the
+   0.8 ns dead time).
+
+   Tried: a longer RC stage, and two stages whose pull-down runs through
+   the pump driver's thick-oxide current limit (nfet_g5v0d10v5, 0.42 um),
+   so that the dead time grows from fast to slow as the rising plate's
+   delay does (lead_n, then dead1, falls at the limit's current into a MIM
+   capacitor; an hvt PMOS receives lead_n, and two inverters restore lag).
+   Plates' lead after the rising / falling CLK edge in ns, pump extracted;
+   the full bench for the drawn stage and for 2.2 and 2.25 um, the deck cut
+   short after the measured cycle for the others.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 46 18 18 18
+
+      * - Dead-time stage
+        - tt
+        - slow
+        - fast
+      * - As drawn: res_high_po_0p69 of L = 56 um, 3 x 3 um MIM
+        - -1.11 / -0.99
+        - -1.56 / -1.53
+        - -0.61 / -0.53
+      * - res_high_po_0p35 of L = 114 um, 4 times the resistance
+        - -0.03 / -0.10
+        -
+        -
+      * - res_high_po_0p35 of L = 171 um
+        - +0.95 / +0.46
+        - +0.03 / -0.21
+        - +1.80 / +1.38
+      * - res_high_po_0p35 of L = 228 um
+        -
+        - +1.46 / +0.15
+        -
+      * - as above, receiver PMOS of 1.68 um
+        -
+        - +1.28 / +0.32
+        - +2.89 / +3.04
+      * - Two starved stages, limit L = 2 um, 3 x 3 um MIM each
+        -
+        - 0.00 / -0.04
+        - +0.63 / +0.80
+      * - as above, 3.4 x 3.4 um MIM
+        - +1.25 / +0.92
+        - +0.87 / +0.52
+        -
+      * - limit L = 4 um, 2.3 and 2.6 um MIM
+        -
+        - +1.14 / +1.89
+        - +1.03 / +2.08
+      * - limit L = 4 um, 2.2 and 2.25 um MIM (dead time 3.75, 5.91 and
+          2.73 ns after the rising CLK edge)
+        - +0.85 / +0.84
+        - +0.56 / +0.56
+        - +0.78 / +1.33
+      * - limit L = 4 um, 2.0 and 1.9 um MIM
+        -
+        -
+        - +0.31 / +0.62
+      * - limit L = 4 um, 1.75 and 1.7 um MIM
+        - -0.03 / -0.05
+        - -0.23 / -0.23
+        - +0.07 / +0.26
+      * - Two cells of starved driver, capacitor, receiver and buffer, NMOS
+          gate capacitors of 0.7 and 1.2 um2
+        -
+        - -0.47 / +0.28
+        -
+
+   The stage with 2.2 and 2.25 um MIM meets 0.4 ns at every corner, but
+   fails ``stress`` at fast with -8.7 mV: in the first handover of a
+   wake-up, with VNEG near ground, the rising top plate is not held, and
+   its edge lifts the held bottom plate above VDD through the
+   cross-coupled switches for as long as both plates are high (b2 held
+   8.7 mV past the rating of MDN2). With 2.0 and 1.9 um MIM it held 3.8 mV,
+   and with 1.75 and 1.7 um the least margin stays the comparator's
+   (-1.65 mV; -1.70 mV as drawn), where the plates' lead at fast is only
+   0.07 / 0.26 ns. The starved stages also held dead1 8 mV below ground
+   while lead_n fell onto its limited pull-down (MT3, -4 mV).
+
+   The lead costs charge too, since both plates are high for longer and
+   the rising plate's output switch conducts backwards. With the 2.2 and
+   2.25 um stage the generator draws 3.46 uA regulating at tt against
+   2.82 uA and wakes in 4.44 us against 4.14 us, with the same mean
+   (-0.988 V against -0.991 V) and ripple (24.4 mV against 25.0 mV); at
+   slow it wakes in 7.90 us, against 6.66 us and the limit of 8 us. Driven
+   with the same overlap at ph1 and ph2, the pump's transfer bench gives
+   0.885 pC a transfer at tt against 1.116 pC, and 0.565 pC at slow,
+   below the 0.66 pC of its row. Even the stage with 1.75 and 1.7 um MIM
+   draws 3.13 uA regulating at tt, with 27.9 mV of ripple and a wake-up of
+   4.20 us.
+
+   Fix: none yet; the dead-time stage is as drawn, the dead-time rows
+   still read ph1 and ph2, and the plate figures are printed beside them
+   and listed as review:plate_lead. A lead of 0.4 ns at fast needs the
+   pump to keep the held plate at VDD while the other top plate rises
+   unclamped, or a dead time kept short for the first cycles of a wake-up.
 
 READY never rose into a small well
    Cause: READY needed 20 enabled pump cycles before the first skip, and a
