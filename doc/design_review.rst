@@ -251,8 +251,12 @@ A case that is still open stands in ``signoff/pending``.
      - smaller
      - ``make wakeup-during-release``: 7.29 us at slow, met, so the path is
        unchanged. ``powerdown`` now releases from regulation first, and
-       ``comparator`` runs the pump. The dead time is read at the bottom
-       plates.
+       ``comparator`` runs the pump. The lead is read at the bottom plates
+       as well (plate_lead_rise_ns, plate_lead_fall_ns): there the rising
+       plate starts 0.61 to 1.56 ns after the falling one. A dead-time
+       stage that makes it lead by 0.4 ns at every corner fails ``stress``
+       at fast and costs wake-up time and current, so the dead-time rows
+       still read ph1 and ph2 (review:plate_lead, open).
        The power report parks the clock in both settled modes (62.5 nA in
        hold). pump_next clears at a rising edge only, since the routed
        netlist showed RST_N in settled hold racing it. The comments are
@@ -270,8 +274,9 @@ A case that is still open stands in ``signoff/pending``.
        rule, and the break-even counts the sequencer's current.
      - The model bench (comparator_duty, idd_hold_bank_ua at every corner),
        ``noload`` (row ``supply_noload``) and ``regulate`` at tt, and
-       ``nbias_clkgen_hold`` (row ``clkgen_hold_idle_current``, 0.238 uA
-       between strobes against 0.15 uA, listed).
+       ``nbias_clkgen_hold`` (row ``clkgen_hold_idle_current``, 0.242 uA
+       between strobes against 0.15 uA, listed after the attempts in
+       doc/design_notes.rst, "Prescaler current over its budget").
    * - H3
      - With strobes up to 16 cycles apart, a 0 to 1.2 uA load step droops
        20 mV before the next strobe and the output reaches -0.930 V with
