@@ -490,7 +490,13 @@ Integration rules
        and READY then stays low (the model at fast still raises it at
        30 pF). A well above 110 pF wakes in more than 8 us at slow (the
        model gives 6.98 us at 110 pF). Every sign-off row runs with 100 pF,
-       and the row wakeup_smallest_well with 50 pF at fast.
+       and the row wakeup_smallest_well with 50 pF at fast. In a small well
+       each transfer moves VNEG further, and about three transfers follow
+       the decision that first sees the threshold, so the wake can end
+       past the band: with 50 pF at fast READY rose with VNEG at -1.068 V,
+       which came back inside -1.060 V 0.39 us later (``wakeup``,
+       transistors). With 50 pF at tt the lowest output was -1.030 V, and
+       regulating with 50 pF at fast the ripple is 54.3 mV.
    * - Put the retention registers' p-wells in deep n-well tied to VDD,
        with their VNB pins and p-well taps on VNEG and no other tap to
        ground.

@@ -817,6 +817,25 @@ READY never rose into a small well
    into 110 pF). The sequencer bench wakes into 50 and 110 pF, and the row
    ``wakeup_smallest_well`` wakes the transistors into 50 pF at fast.
 
+Wake past the band in the smallest well (open)
+   Cause: a transfer moves a 50 pF well about 30 mV at fast, twice as far
+   as the 100 pF of the sign-off rows. The decision at a CLK falling edge
+   that first finds VNEG short of the threshold still lets the second
+   transfer of its own cycle and both transfers of the next one run, so
+   the wake ends about three transfers past the threshold. In the sign-off
+   run after the comparator's ob piece (``wakeup`` at 50 pF, fast,
+   transistors) READY rose with VNEG at -1.068 V, and VNEG came back
+   inside -1.060 V 0.39 us later; the wake-up of 2.62 us still meets its
+   row. The sign-off run before the ob piece, whose comparator decided
+   0.45 mV apart at fast, ended at -1.042 V, so the overshoot depends on
+   where the last decision falls in the cycle. At 50 pF the lowest output is -1.030 V
+   at tt (``wakeup``), and regulating at fast the ripple is 54.3 mV and
+   the mean -1.004 V (``regulate``, no mismatch).
+   Fix: none yet; the datasheet states the overshoot, and the item is
+   listed as review:small_well_overshoot. A smaller transfer at the end of
+   a wake, or READY held until the output is back inside the band, are the
+   next steps.
+
 Clamp rose one cycle early after RST_N in settled hold
    Cause: RST_N unparks a clock parked high, and with CLK low that makes a
    falling edge at the same instant as RST_N cleared pump_next, so
