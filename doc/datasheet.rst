@@ -143,7 +143,7 @@ typical only.
      - Bench
    * - Mean output in regulation, in hold
      - 1 uA load
-     - -0.986 V
+     - -0.987 V
      - -0.991 V
      - -0.993 V
      - -1.000 V +/- 60 mV
@@ -151,22 +151,22 @@ typical only.
    * - Mean output over ten mismatch seeds
      - 1 uA load
      -
-     - -0.978 to -1.012 V
+     - -0.980 to -1.014 V
      -
      - -1.000 V +/- 60 mV
      - regulate, samples
    * - Output ripple, peak to peak, in hold
      - 1 uA load
-     - 19.3 mV
+     - 19.9 mV
      - 25.0 mV
-     - 34.1 mV
+     - 29.1 mV
      - 60 mV
      - regulate
    * - Supply current, regulating, in hold
      - 1 uA load
      - 2.69 uA
-     - 2.82 uA
-     - 3.55 uA
+     - 2.80 uA
+     - 3.56 uA
      - 6.5 uA at tt
      - regulate
    * - Supply current, regulating
@@ -194,7 +194,7 @@ typical only.
      - 1 uA load
      -
      -
-     - 1.99 us
+     - 2.62 us
      - 8 us
      - wakeup
    * - READY after EN rises
@@ -227,9 +227,9 @@ typical only.
      - comparator
    * - Least margin of any device to its rating
      - wake-up, regulation, release
-     - +285 mV
+     - +283 mV
      - +173 mV
-     - -1.70 mV (unmet)
+     - -1.66 mV (unmet)
      - 0 mV
      - stress
 
@@ -338,9 +338,9 @@ levels and near both edges) and the whole-generator bench ``loadstep``, in
      - 0.454 pC
      -
    * - Output excursion from -1.000 V as the 1 uA sink steps on
-     - 14.0 mV
-     - 11.5 mV
-     - 16.8 mV
+     - 12.7 mV
+     - 12.2 mV
+     - 20.6 mV
      - 60 mV
 
 .. image:: timing.png
@@ -392,9 +392,9 @@ figures come from the model bench of ``signoff run signoff/nbias.toml``.
      - transistors (kit cell layout, extracted)
    * - Supply current holding the wells in hold, the bank's own leakage as
        load
-     - 1.28 uA
-     - 1.51 uA
-     - 2.19 uA
+     - 1.32 uA
+     - 1.54 uA
+     - 2.20 uA
      - model
    * - The same before the hold mode
      - 3.15 uA
@@ -450,7 +450,7 @@ of ``signoff run signoff/nbias.toml``.
      - Icarus
 
 d_cosim draws no current, so add the sequencer's current to the transistor
-figures: at tt, 2.82 + 0.06 uA regulating in hold with 1 uA of load
+figures: at tt, 2.80 + 0.06 uA regulating in hold with 1 uA of load
 and 0.54 + 5.2 nA in power-down.
 
 Hold RST_N low for at least four CLK rising edges at power-up. clamp_on has no
@@ -547,7 +547,7 @@ What is not met
 
 These items stand in ``signoff/pending`` and CI prints them:
 
-- Overstress at the fast corner: the least margin is -1.70 mV, at rail nodes
+- Overstress at the fast corner: the least margin is -1.66 mV, at rail nodes
   held about 1 mV past a rail for over 1 ns at the 1.98 V supply.
 - The clock generator and the pump draw 0.242 uA between strobes at tt,
   against the 0.15 uA of the hold budget.

@@ -58,18 +58,18 @@ schematic, the sequencer in d_cosim.
 
 | Figure | Run and bench | Limit | Result | Worst corner | From |
 |---|---|---|---|---|---|
-| Mean output in regulation, 1 uA, in hold | nbias, regulate | -1.000 V +/- 60 mV | -0.991 V at tt; -0.986 to -0.993 V over corners | slow | pump and comparator extracted, rest schematic |
-| Mean output, ten mismatch seeds | nbias, regulate | -1.000 V +/- 60 mV | -0.978 to -1.012 V | tt | pump and comparator extracted, rest schematic |
-| Output ripple, 1 uA, in hold | nbias, regulate | 60 mV | 34.1 mV | fast | pump and comparator extracted, rest schematic |
-| Supply current regulating, 1 uA, in hold | nbias, regulate | 6.5 uA | 2.82 uA | tt | pump and comparator extracted, rest schematic |
-| Output excursion as the 1 uA sink steps on in hold | nbias, loadstep | 60 mV | 16.8 mV | fast | pump and comparator extracted, rest schematic |
+| Mean output in regulation, 1 uA, in hold | nbias, regulate | -1.000 V +/- 60 mV | -0.991 V at tt; -0.987 to -0.993 V over corners | slow | pump and comparator extracted, rest schematic |
+| Mean output, ten mismatch seeds | nbias, regulate | -1.000 V +/- 60 mV | -0.980 to -1.014 V | tt | pump and comparator extracted, rest schematic |
+| Output ripple, 1 uA, in hold | nbias, regulate | 60 mV | 29.1 mV | fast | pump and comparator extracted, rest schematic |
+| Supply current regulating, 1 uA, in hold | nbias, regulate | 6.5 uA | 2.80 uA | tt | pump and comparator extracted, rest schematic |
+| Output excursion as the 1 uA sink steps on in hold | nbias, loadstep | 60 mV | 20.6 mV | fast | pump and comparator extracted, rest schematic |
 | Wake-up into -1.000 V +/- 60 mV, 1 uA | nbias, wakeup | 8 us | 6.66 us | slow | pump and comparator extracted, rest schematic |
 | Wake-up with the threshold moved +36 mV | nbias, wakeup | 8 us | 4.14 us | tt | pump and comparator extracted, rest schematic |
-| Wake-up into 50 pF of well | nbias, wakeup | 8 us | 1.99 us, lowest output -1.042 V | fast | pump and comparator extracted, rest schematic |
+| Wake-up into 50 pF of well | nbias, wakeup | 8 us | 2.62 us; READY at -1.068 V, back inside -1.060 V 0.39 us later (listed) | fast | pump and comparator extracted, rest schematic |
 | Release to within 50 mV of ground | nbias, release | 2 us | 0.79 us | fast | pump and comparator extracted, rest schematic |
 | Output during a 10 us supply ramp, 1 uA sink scaled with VDD | nbias, poweron | 50 mV | 18.7 mV | slow | pump and comparator extracted, rest schematic |
 | Supply current in power-down, reached through a release | nbias, powerdown | 50 nA | 0.54 nA | tt | pump and comparator extracted, rest schematic |
-| Least margin to a device rating | nbias, stress | 0 mV | -1.70 mV at fast (unmet, listed); +173 mV at tt, +285 mV at slow | fast | pump and comparator extracted, rest schematic |
+| Least margin to a device rating | nbias, stress | 0 mV | -1.66 mV at fast (unmet, listed); +173 mV at tt, +283 mV at slow | fast | pump and comparator extracted, rest schematic |
 | Comparator, 1 mV at 0 V, in the generator with the pump running | nbias, comparator | 20 ns | 15.4 ns, all 18 decisions right | slow | comparator extracted |
 | Comparator, 1 mV at 0 V, alone | nbias_comparator, resolve | 20 ns | 15.4 ns, all 9 decisions right | slow | extracted |
 | Pump charge per transfer into -1.0 V | nbias_pump, transfer | 0.66 to 2.4 pC | 0.739 to 1.481 pC | slow | extracted |
@@ -93,7 +93,7 @@ sequencer in settled hold and 5.2 nA in settled power-down.
 
 In hold the comparator decides on one CLK cycle in four (the model bench
 prints comparator_duty = 0.25 at every corner), which took the regulating
-current at tt from 4.53 to 2.82 uA and the no-load current from 2.88 to
+current at tt from 4.53 to 2.80 uA and the no-load current from 2.88 to
 1.48 uA. `powerdown` also prints the current of each block. At the fast
 corner the comparator takes 43.2 nA of the 51.8 nA and the clock generator
 4.6 nA.
@@ -109,8 +109,8 @@ and are listed in `signoff/pending`:
 
 The model bench finds no break-even sleep time at any corner: a bank of
 8,000 kit flip-flops, whose p-wells make the 100 pF load, saves at most
-1.04 uA (fast) under -1.000 V of well bias, less than the 2.19 uA that the
-generator draws in hold with the bank's own well current as its load (1.51
+1.04 uA (fast) under -1.000 V of well bias, less than the 2.20 uA that the
+generator draws in hold with the bank's own well current as its load (1.54
 uA at tt). The hold mode took that draw down from 5.14 uA at fast and
 3.33 uA at tt. This is listed in `signoff/pending` with the other open
 items: a supply ramp slower than about 100 us at fast, the comparator's

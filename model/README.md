@@ -126,7 +126,7 @@ benches' 1 uA is far more than the bank's wells leak.
 
 ## Results
 
-From the model bench at each corner (`signoff sim signoff/nbias.toml model --corner C`), with
+From the model bench at each corner in the CI run of `signoff run signoff/nbias.toml`, with
 the pump core and the comparator extracted and the other blocks from their schematics, the
 clock generator with its hold mode (`clkgen_strobe_period_cycles = 4` at every corner).
 
@@ -135,24 +135,24 @@ clock generator with its hold mode (`clkgen_strobe_period_cycles = 4` at every c
 | Wake-up | 3.98 us | 6.43 us | 2.98 us | model |
 | Wake-up | 4.14 us | 6.66 us | 3.11 us | transistors |
 | Agreement (row model_agreement, 15% at most) | 4.0% | 3.3% | 4.1% | model against transistors |
-| Energy per wake | 0.236 nJ | 0.242 nJ | 0.264 nJ | model |
+| Energy per wake | 0.236 nJ | 0.244 nJ | 0.264 nJ | model |
 | Mean output in hold, 1 uA load | -0.994 V | -0.990 V | -0.998 V | model |
 | Output in hold, 1 uA load | -1.007 to -0.981 V | -0.999 to -0.981 V | -1.012 to -0.983 V | model |
 | Comparator decisions a CLK cycle in hold | 0.25 | 0.25 | 0.25 | model |
-| Supply current holding the wells, 1 uA load | 2.69 uA (4.53 deciding every cycle) | 2.73 uA (4.58) | 3.43 uA (6.41) | model |
-| Supply current holding the wells, bank's well current (`idd_hold_bank_ua`) | 1.49 uA (3.33) | 1.29 uA (3.15) | 2.17 uA (5.14) | model |
-| Supply current parked | 0.38 nA | 5.17 nA | 48.5 nA | model |
-| Comparator charge per decision | 0.289 pC | 0.283 pC | 0.443 pC | comparator deck, extracted |
+| Supply current holding the wells, 1 uA load | 2.74 uA (4.53 deciding every cycle) | 2.76 uA (4.58) | 3.46 uA (6.41) | model |
+| Supply current holding the wells, bank's well current (`idd_hold_bank_ua`) | 1.54 uA (3.33) | 1.32 uA (3.15) | 2.20 uA (5.14) | model |
+| Supply current parked | 0.38 nA | 5.31 nA | 49.0 nA | model |
+| Comparator charge per decision | 0.300 pC | 0.300 pC | 0.444 pC | comparator deck, extracted |
 | Clock generator charge per strobe | 24.6 fC | 19.3 fC | 27.1 fC | pump deck |
-| Clock generator current in hold between strobes | 401 nA | 329 nA | 459 nA | pump deck |
+| Clock generator current in hold between strobes | 423 nA | 320 nA | 479 nA | pump deck |
 | Bank saving, 8,000 flops, 0 V against -1.000 V | 2.1 nA | -5 pA | 1.04 uA | bank deck, extracted cell |
 | Bank well current at -1.000 V | 0.11 nA | 0.04 nA | 188 nA | bank deck, extracted cell |
 | Break-even sleep time | none | none | none | model |
 
 The figures in brackets are those of the model before hold. There is still no break-even. At
-fast the bank saves 1.04 uA against 2.12 uA more than the generator draws parked, with the
+fast the bank saves 1.04 uA against 2.15 uA more than the generator draws parked, with the
 bank's own well current as the load. The comparator's decisions once in four cycles take
-1.11 uA of that and the clock generator between strobes 0.46 uA, three times the 0.15 uA that
+1.11 uA of that and the clock generator between strobes 0.48 uA, three times the 0.15 uA that
 the architecture's hold budget gives the prescaler, the clock generator between strobes, the
 pump's leakage and the buffers together. The sequencer's own current in settled hold, 62.5 nA
 at typical from the flow's power report, is not in these figures.
