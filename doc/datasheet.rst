@@ -559,3 +559,5 @@ These items stand in ``signoff/pending`` and CI prints them:
   0.8 uA.
 - At the pump's bottom plates the rising plate does not lead the falling
   one, although the phases keep 0.72 ns of dead time at fast.
+- A wake into 50 pF of well at fast ends past the band: READY rises with
+  VNEG at -1.068 V, which comes back inside -1.060 V 0.39 us later.

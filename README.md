@@ -114,8 +114,9 @@ generator draws in hold with the bank's own well current as its load (1.54
 uA at tt). The hold mode took that draw down from 5.14 uA at fast and
 3.33 uA at tt. This is listed in `signoff/pending` with the other open
 items: a supply ramp slower than about 100 us at fast, the comparator's
-current against its first budget, and the rising bottom plate, which does not
-lead the falling one.
+current against its first budget, the rising bottom plate, which does not
+lead the falling one, and the wake into a 50 pF well at fast, which ends
+8 mV past the band with READY already high.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions,
 characteristics over the three corners, timing, energy per wake and the
