@@ -786,7 +786,7 @@ Rising bottom plate does not lead at the plates (open)
    0.07 / 0.26 ns. The starved stages also held dead1 8 mV below ground
    while lead_n fell onto its limited pull-down (MT3, -4 mV).
 
-   The lead costs charge too, since both plates are high for longer and
+   A plates' lead costs charge too, since both plates are high for longer and
    the rising plate's output switch conducts backwards. With the 2.2 and
    2.25 um stage the generator draws 3.46 uA regulating at tt against
    2.82 uA and wakes in 4.44 us against 4.14 us, with the same mean

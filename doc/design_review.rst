@@ -251,7 +251,7 @@ A case that is still open stands in ``signoff/pending``.
      - smaller
      - ``make wakeup-during-release``: 7.29 us at slow, met, so the path is
        unchanged. ``powerdown`` now releases from regulation first, and
-       ``comparator`` runs the pump. The lead is read at the bottom plates
+       ``comparator`` runs the pump. The plates' lead is read at the bottom plates
        as well (plate_lead_rise_ns, plate_lead_fall_ns): there the rising
        plate starts 0.61 to 1.56 ns after the falling one. A dead-time
        stage that makes it lead by 0.4 ns at every corner fails ``stress``
