@@ -8,9 +8,10 @@ vrst reset_source 0 pwl(0 0 450n 0 451n {vdd})
 ven enable_source 0 pwl(0 0 1u 0 1.001u {vdd})
 
 * Stop 1 us after READY rises
-* READY rises only with the output inside the wake-up band, so the wake is over by then. A
-* READY that never rises runs the whole 16 us, 3 us longer than the wakeup bench, so that a
-* pump which misses the wake-up row still settles.
+* With 100 pF the output settles into the wake-up band 0.3 to 0.5 us before READY rises at
+* every corner (wakeup bench), so the wake is over by then. A READY that never rises runs the
+* whole 16 us, 3 us longer than the wakeup bench, so that a pump which misses the wake-up row
+* still settles.
 .control
 set num_threads=1
 save v(vneg) v(clk) v(en) v(ready) i(vdd) v(vdd)
