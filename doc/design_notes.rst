@@ -910,6 +910,17 @@ Model's holding current included the ramp
    holding current.
    Fix: each model cycle holds EN high for 25 us.
 
+Model bench stopped on its own wake-up deck
+   Cause: the model's transistor wake-up was cut to end 1 us after READY
+   with ngspice's stop condition, to shorten CI, and the bench's log check
+   took the pause that the stop prints ("tran simulation interrupted") for a
+   failed run, so the model bench exited with 1 at tt.
+   Fix: ``log_faults`` in ``nbias/model.py`` accepts an interruption only
+   right after "condition met: stop" and "pause requested", and still fails
+   every other one (cases ``ngspice_stopped.log`` and
+   ``ngspice_interrupted.log`` in ``tests/test_model.py``). The wake-up at
+   tt is 4.1439 us as before.
+
 No break-even sleep time at any corner (open)
    Cause: the bank of 8,000 dfxtp_1, whose p-wells make the 100 pF that
    the benches load VNEG with, saves 2.1 nA at tt, -5 pA at slow and
