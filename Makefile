@@ -144,7 +144,7 @@ comparator-offset: all | build/runs
 JOBS ?= 6
 CROSSINGS := benches/crossings/crossings.toml
 CROSSING_BENCHES := stress wakeup nbias_clkgen_timing nbias_pump_wake nbias_comparator_resolve \
-                    nbias_divider_step nbias_clamp_release
+                    comparator_divider nbias_divider_step nbias_clamp_release
 
 stress-fast-cold: all | build/runs
 	signoff sim $(CROSSINGS) stress --corner ff_passives_slow --out build/signoff/$@ 2>&1 | tee build/runs/$@.log

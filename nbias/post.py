@@ -18,6 +18,10 @@ RELEASE_FROM_S = 1e-6
 POWERON_START_SHARE = 0.1
 # Read a decision only where the run lasts this long after its evaluation
 COMPARATOR_SPAN_MIN_S = 40e-9
+# Read the input of a divider-fed evaluation this long before the comparator clock rises
+COMPARATOR_LEAD_S = 2e-9
+# Read the kick of a divider-fed evaluation this long after the comparator clock rises
+COMPARATOR_KICK_S = 2e-9
 # Ask an input at least this far from zero for an expected decision
 COMPARATOR_OVERDRIVE_MIN_V = 0.25e-3
 # Read go as a decision only beyond these fractions of the supply
@@ -209,12 +213,12 @@ def poweron(vectors):
     }
 
 
-def comparator_decisions(time, clock, decision, inputs, supply):
+def comparator_decisions(time, clock, decision, inputs, supply, lead=0.0):
     """Each evaluation's expected and read decision and its resolve time.
 
     An evaluation starts at a rising edge of the comparator clock and ends at the next one,
     or at the end of the run. go high asks for a pump cycle, which is right while the input
-    (vfb - vzero) is above zero at the start of the evaluation. Returns a list of dicts with
+    (vfb - vzero) is above zero lead seconds before the evaluation starts. Returns a list of dicts with
     start, span, overdrive, expected, read, wrong and delay; a wrong or missing decision has
     the whole span as its delay, and a right one that go already held has no delay.
     """
@@ -228,7 +232,7 @@ def comparator_decisions(time, clock, decision, inputs, supply):
             f"the run ends {1e9 * (ends[-1] - starts[-1]):.3g} ns after the last evaluation, "
             f"too soon to read its decision"
         )
-    overdrives = measure.sample_at(time, inputs, starts)
+    overdrives = measure.sample_at(time, inputs, starts - lead)
     before = measure.sample_at(time, decision, starts)
     after = measure.sample_at(time, decision, ends)
     rising = measure.crossings(time, decision, level, "rising")
@@ -291,13 +295,13 @@ def back_to_back(evaluations):
     return longest[0]["start"], longest[-1]["start"] + longest[-1]["span"]
 
 
-def comparator(vectors):
+def comparator(vectors, lead=0.0):
     time = rawfile.vector(vectors, "time")
     clock = rawfile.vector(vectors, "v(cmp_clk)")
     decision = rawfile.vector(vectors, "v(go)")
     inputs = rawfile.vector(vectors, "v(vfb)") - rawfile.vector(vectors, "v(vzero)")
     supply = 2 * half_supply(vectors)
-    evaluations = comparator_decisions(time, clock, decision, inputs, supply)
+    evaluations = comparator_decisions(time, clock, decision, inputs, supply, lead)
 
     # List every evaluation
     for number, evaluation in enumerate(evaluations):
@@ -332,8 +336,28 @@ def comparator(vectors):
         "decisions_timed": float(sum(evaluation["delay"] is not None and not evaluation["wrong"] for evaluation in evaluations)),
         "decisions_wrong": float(sum(evaluation["wrong"] for evaluation in evaluations)),
         "overdrive_min_mv": 1e3 * min(abs(evaluation["overdrive"]) for evaluation in evaluations),
+        "overdrive_max_mv": 1e3 * max(abs(evaluation["overdrive"]) for evaluation in evaluations),
         "idd_ua": 1e6 * measure.time_mean(time, supply_current(vectors, "vcomparator"), start, stop),
     }
+
+
+def comparator_divider(vectors):
+    """The comparator bench with the divider's own nodes as inputs.
+
+    The kick of an evaluation moves vfb and vzero within its first nanoseconds, so the input
+    is read COMPARATOR_LEAD_S before the comparator clock rises, and kick_apart_mv is the
+    largest change of vfb - vzero from then until COMPARATOR_KICK_S after the clock rises.
+    """
+    figures = comparator(vectors, COMPARATOR_LEAD_S)
+
+    # Take how far the kick moves the inputs apart early in each evaluation
+    time = rawfile.vector(vectors, "time")
+    inputs = rawfile.vector(vectors, "v(vfb)") - rawfile.vector(vectors, "v(vzero)")
+    starts = measure.crossings(time, rawfile.vector(vectors, "v(cmp_clk)"), half_supply(vectors), "rising")
+    before = measure.sample_at(time, inputs, starts - COMPARATOR_LEAD_S)
+    after = measure.sample_at(time, inputs, starts + COMPARATOR_KICK_S)
+    figures["kick_apart_mv"] = 1e3 * float(np.max(np.abs(after - before)))
+    return figures
 
 
 # Give these benches the run's devices as well
@@ -348,6 +372,7 @@ BENCHES = {
     "loadstep": loadstep,
     "poweron": poweron,
     "comparator": comparator,
+    "comparator_divider": comparator_divider,
 }
 
 

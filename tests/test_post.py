@@ -215,6 +215,44 @@ def test_current_is_averaged_over_back_to_back_decisions():
     assert figures["idd_ua"] == pytest.approx(5.0, rel=1e-3)
 
 
+def kicked(run, kick_mv):
+    """Move the input by kick_mv from 1 ns before each comparator clock edge to 20 ns after it."""
+    time = run["time"]
+    starts = measure.crossings(time, run["v(cmp_clk)"], 0.5 * SUPPLY, "rising")
+    for start in starts:
+        inside = (time > start - 1e-9) & (time < start + 20e-9)
+        run["v(vfb)"] = np.where(inside, run["v(vfb)"] + 1e-3 * kick_mv, run["v(vfb)"])
+    return run
+
+
+def test_divider_fed_input_is_read_before_the_kick():
+    inputs, decisions = alternating(6)
+    run = kicked(comparator_run(inputs, decisions, [6.0, 7.0, 6.0, 9.0, 6.0, 7.0]), -3.0)
+    figures = post.comparator_divider(run)
+    assert figures["decisions_wrong"] == 0
+    assert figures["t_resolve_ns"] == pytest.approx(9.0, abs=0.05)
+    assert figures["overdrive_min_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["overdrive_max_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["kick_apart_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_divider_fed_decision_that_follows_the_kick_fails():
+    inputs = [1.0, -1.0, 1.0, -1.0, 4.0, -4.0]
+    after_kick = [value - 3.0 > 0 for value in inputs]
+    run = kicked(comparator_run(inputs, after_kick, [6.0] * 6, first_go=True), -3.0)
+    figures = post.comparator_divider(run)
+    assert figures["decisions_wrong"] == 2
+    assert figures["t_resolve_ns"] == pytest.approx(1e9 * PERIOD, abs=0.1)
+
+
+def test_overdrive_range_in_either_order():
+    for inputs in ([1.0, -2.5, 1.5, -1.0], [2.5, -1.0, 1.0, -1.5]):
+        decisions = [value > 0 for value in inputs]
+        figures = post.comparator(comparator_run(inputs, decisions, [6.0] * 4))
+        assert figures["overdrive_min_mv"] == pytest.approx(1.0, abs=1e-6)
+        assert figures["overdrive_max_mv"] == pytest.approx(2.5, abs=1e-6)
+
+
 def poweron_run(peak_mv, peak_at=4e-6, start=0.0):
     time = np.linspace(0, 12e-6, 12001)
     supply = np.clip(start + (SUPPLY - start) * time / 10e-6, 0.0, SUPPLY)
