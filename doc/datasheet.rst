@@ -219,12 +219,12 @@ typical only.
      - 50 mV
      - poweron
    * - Comparator decision, 1 mV at 0 V
-     - in the generator, pump running
+     - fed by the divider, pump running, every cycle and in hold
      - 15.4 ns
-     - 6.7 ns
-     - 4.7 ns
+     - 6.8 ns
+     - 4.8 ns
      - 20 ns
-     - comparator
+     - comparator_divider
    * - Least margin of any device to its rating
      - wake-up, regulation, release
      - +283 mV
@@ -235,10 +235,15 @@ typical only.
 
 The supply currents are the transistors' alone: d_cosim draws no current for
 the sequencer, whose share follows from the flow's power report under
-`Sequencer`_. A comparator decision counts as 100 ns, the whole evaluation,
-when it goes the wrong way. Every decision of the extracted comparator at
-1 mV is right at every corner: the first after power-down, back to back and
-after three idle cycles.
+`Sequencer`_. In ``comparator_divider`` the extracted comparator is fed by
+the divider and clocked by the clock generator as the top level connects
+them, and its input is read 2 ns before the comparator clock rises. A
+decision counts as its whole evaluation (100 ns, or 400 ns in hold) when it
+goes the wrong way. Every decision at 1 mV is right at every corner, back to
+back and in hold, and the evaluation's kick moves vfb and vzero apart by at
+most 0.20 mV within 2 ns. The first decision after power-down is judged with
+an ideal divider network (``signoff/nbias_comparator.toml``, resolve), where
+it is right at every corner as well.
 
 
 Timing
@@ -469,12 +474,16 @@ Integration rules
    * - Rule
      - Why
    * - Bring VREF up with VDD or after it, never ahead of it, and have it
-       valid before EN rises.
+       valid before EN rises. At each wake VREF charges the divider's 50 pF
+       top-node capacitor, about 50 pC, through its source resistance.
      - The divider switch and the comparator input run from VDD; a reference
        ahead of the supply forward-biases the switch's junctions. With no
        reference, the divider's midpoint sits at VNEG/2 and the comparator
        skips from the first cycles; READY then stays low (it needs 20
-       enabled pump cycles first), but the wells are not biased.
+       enabled pump cycles first), but the wells are not biased. The
+       capacitor holds the top node against the comparator's kick, so vfb
+       takes the kick as vzero does; through 2 kohm it charges with a time
+       constant of about 150 ns (estimate), early in the wake-up.
    * - Keep CLK running from the moment EN changes until READY rises or the
        release has finished (about 3 us after EN falls).
      - The sequencer steps every mode change on CLK. In settled power-down

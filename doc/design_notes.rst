@@ -921,6 +921,35 @@ Model bench stopped on its own wake-up deck
    ``ngspice_interrupted.log`` in ``tests/test_model.py``). The wake-up at
    tt is 4.1439 us as before.
 
+Comparator fed by the divider decided -1 mV the wrong way
+   Cause: the evaluation's kick reaches both inputs as common mode, about
+   8 mV at tt, but vzero's two replica capacitors return to ground while
+   vfb's upper capacitor returns to the divider's top node, held only by
+   the divider switch and the reference's 2 kohm. For the first
+   nanoseconds vfb has about half of vzero's capacitance to an AC ground,
+   so the inputs moved 3.25, 1.60 and 4.49 mV apart within 2 ns of the
+   comparator clock's rise at tt, slow and fast, and every decision at
+   -1 mV went the wrong way (``comparator_divider``, 11 of 22 decisions
+   wrong at tt, 11 of 21 at slow and 11 of 22 at fast, comparator
+   extracted). ``comparator`` and ``nbias_comparator_resolve`` drive the
+   inputs from ideal networks whose upper ends are sources, so there the
+   kick was common mode.
+   Fix: a 50 pF MOS capacitor (nfet_01v8, 1640 x 4 um in 328 fingers) holds
+   the top node to ground, so vfb takes the kick as vzero does. The inputs
+   now move 0.12, 0.05 and 0.20 mV apart within 2 ns, and every decision
+   is right: 6.84, 15.38 and 4.84 ns at tt, slow and fast. With ideal
+   capacitors on the top node the inputs moved 0.30 mV apart at tt and
+   0.43 mV at fast with 20 pF, 0.14 and 0.18 mV with 50 pF, and 0.085 mV
+   at tt with 100 pF. The reference charges the capacitor at each wake,
+   about 50 pC, with a time constant of about 150 ns through 2 kohm and
+   the switch (an estimate from the two resistances). The regulated mean
+   at tt moved from -0.991 to -0.985 V (``regulate``), since the
+   threshold no longer carries the kick. The regulating current at tt
+   read 3.13 against 2.80 uA in the same run: in hold the pump runs one
+   burst of about 3.3 pC every 1.6 to 2.0 us, and the 10 us window of
+   ``regulate`` now holds six bursts where it held five. Between bursts
+   both runs draw the same current.
+
 No break-even sleep time at any corner (open)
    Cause: the bank of 8,000 dfxtp_1, whose p-wells make the 100 pF that
    the benches load VNEG with, saves 2.1 nA at tt, -5 pA at slow and
@@ -1120,6 +1149,18 @@ and every other block is its schematic.
      - 4.64
      - 15.03
      - 4.64
+   * - ``comparator_divider`` at 1 mV (ns), every decision right
+     - 15.37
+     - 7.07
+     - 4.78
+     - 15.37
+     - 4.78
+   * - ``comparator_divider`` inputs apart 2 ns into an evaluation (mV)
+     - 0.089
+     - 0.118
+     - 0.166
+     - 0.092
+     - 0.161
    * - ``nbias_divider_step`` DC ratio
      - 0.5034
      - 0.5034
@@ -1133,3 +1174,7 @@ and every other block is its schematic.
      - 252
      - 171
 
+The two ``comparator_divider`` rows come from ``signoff sim
+benches/crossings/crossings.toml comparator_divider``, run with the 50 pF
+capacitor on the divider's top node. The other rows were made before that
+capacitor was added and were not run again.

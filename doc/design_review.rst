@@ -264,6 +264,12 @@ A case that is still open stands in ``signoff/pending``.
        NMOS hold from drain to body.
      - ``make wakeup-during-release``, ``powerdown``, ``comparator``,
        ``nbias_clkgen_timing``, ``flow`` (row ``sequencer_netlist``).
+   * - F12
+     - Fed by the divider, every -1 mV decision went wrong at every corner:
+       the kick moved vfb 3.3 mV past vzero through the floating divider top.
+     - serious
+     - 50 pF MOS capacitor on the top node.
+     - ``comparator_divider`` at every corner.
    * - H2
      - The first hold budget was far too low: returning to every cycle at
        each burst gives a comparator duty of 0.17 to 0.49, and a ripple

@@ -36,6 +36,12 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l21 sel=true lab=enable_b}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l22 sel=true lab=VSS}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l23 sel=true lab=VSS}
 T {holds the divider top at ground in power-down; long and weak so the crowbar at the switch edges is tiny} 60 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=Mtop_capacitor L=4 W=1640 nf=328 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -210 0 0 {name=l92 sel=true lab=VSS}
+C {devices/lab_pin.sym} -20 -180 0 0 {name=l93 sel=true lab=top}
+C {devices/lab_pin.sym} 20 -150 0 0 {name=l94 sel=true lab=VSS}
+C {devices/lab_pin.sym} 20 -180 0 0 {name=l95 sel=true lab=VSS}
+T {MOS capacitor, 50 pF at 1.0 V: holds top against the comparator kick that Cupper passes, so vfb takes it as vzero does; 3.3 mV apart at tt without it; L 4 inverts within the kick} 60 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 400 -400 0 0 {name=Rupper1 L=216 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l24 sel=true lab=top}
 C {devices/lab_pin.sym} 400 -370 0 0 {name=l25 sel=true lab=upper1}

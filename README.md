@@ -70,7 +70,8 @@ schematic, the sequencer in d_cosim.
 | Output during a 10 us supply ramp, 1 uA sink scaled with VDD | nbias, poweron | 50 mV | 18.7 mV | slow | pump and comparator extracted, rest schematic |
 | Supply current in power-down, reached through a release | nbias, powerdown | 50 nA | 0.54 nA | tt | pump and comparator extracted, rest schematic |
 | Least margin to a device rating | nbias, stress | 0 mV | -1.66 mV at fast (unmet, listed); +173 mV at tt, +283 mV at slow | fast | pump and comparator extracted, rest schematic |
-| Comparator, 1 mV at 0 V, in the generator with the pump running | nbias, comparator | 20 ns | 15.4 ns, all 18 decisions right | slow | comparator extracted |
+| Comparator, 1 mV at 0 V, through ideal resistors and capacitors, pump running | nbias, comparator | 20 ns | 15.4 ns, all 18 decisions right | slow | comparator extracted |
+| Comparator, 1 mV at 0 V, fed by the divider, every cycle and in hold | nbias, comparator_divider | 20 ns | 15.4 ns, all 22 decisions right; inputs 0.20 mV apart 2 ns after the clock at most | slow | comparator extracted, divider and clock generator schematic |
 | Comparator, 1 mV at 0 V, alone | nbias_comparator, resolve | 20 ns | 15.4 ns, all 9 decisions right | slow | extracted |
 | Pump charge per transfer into -1.0 V | nbias_pump, transfer | 0.66 to 2.4 pC | 0.739 to 1.481 pC | slow | extracted |
 | Pump phase dead time at ph1 and ph2, both CLK edges | nbias, nbias_clkgen_timing | 0.4 ns | 0.72 ns | fast | pump extracted, clock generator schematic |
