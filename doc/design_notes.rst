@@ -921,6 +921,18 @@ Model bench stopped on its own wake-up deck
    ``ngspice_interrupted.log`` in ``tests/test_model.py``). The wake-up at
    tt is 4.1439 us as before.
 
+Model bench stopped on a retry message
+   Cause: ngspice reports a pause with the last message it holds. At slow,
+   with the divider's top-node capacitor, a convergence retry earlier in the
+   model's transistor wake-up left "Too many iterations without
+   convergence", which ngspice printed in place of "pause requested" when
+   READY met the stop condition. The run went on and wrote its raw file,
+   but the log check took the pause for a failed run.
+   Fix: ``log_faults`` accepts an interruption right after "condition met:
+   stop" whatever message ngspice gives with it (case
+   ``ngspice_stopped_retry.log``). An interruption without a stop
+   condition still fails.
+
 Comparator fed by the divider decided -1 mV the wrong way
    Cause: the evaluation's kick reaches both inputs as common mode, about
    8 mV at tt, but vzero's two replica capacitors return to ground while

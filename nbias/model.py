@@ -190,8 +190,10 @@ def log_faults(text):
         if not re.search(r"\berror\b|\bfailed\b|simulation interrupted", line, re.IGNORECASE):
             continue
         # Accept a pause that a stop condition of the deck asked for
+        # ngspice reports the pause with the last message it holds, so a convergence retry
+        # earlier in the run can stand where "pause requested" would.
         asked = (index >= 2 and line.endswith("simulation interrupted")
-                 and lines[index - 1] == "doAnalyses: pause requested"
+                 and lines[index - 1].startswith("doAnalyses:")
                  and lines[index - 2].split(":", 1)[-1].strip().startswith("condition met: stop"))
         if not asked:
             faults.append(line)

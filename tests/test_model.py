@@ -191,6 +191,11 @@ def test_log_faults_accepts_a_requested_stop():
         assert model.log_faults(log.read()) == []
 
 
+def test_log_faults_accepts_a_requested_stop_reported_with_a_retry_message():
+    with open(case("ngspice_stopped_retry.log")) as log:
+        assert model.log_faults(log.read()) == []
+
+
 def test_log_faults_reports_an_interruption_without_a_stop():
     with open(case("ngspice_interrupted.log")) as log:
         faults = model.log_faults(log.read())
