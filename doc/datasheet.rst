@@ -143,29 +143,29 @@ typical only.
      - Bench
    * - Mean output in regulation, in hold
      - 1 uA load
-     - -0.987 V
-     - -0.991 V
-     - -0.993 V
+     - -0.983 V
+     - -0.985 V
+     - -0.989 V
      - -1.000 V +/- 60 mV
      - regulate
    * - Mean output over ten mismatch seeds
      - 1 uA load
      -
-     - -0.980 to -1.014 V
+     - -0.972 to -1.007 V
      -
      - -1.000 V +/- 60 mV
      - regulate, samples
    * - Output ripple, peak to peak, in hold
      - 1 uA load
-     - 19.9 mV
-     - 25.0 mV
-     - 29.1 mV
+     - 19.6 mV
+     - 25.4 mV
+     - 34.9 mV
      - 60 mV
      - regulate
    * - Supply current, regulating, in hold
      - 1 uA load
-     - 2.69 uA
-     - 2.80 uA
+     - 2.91 uA
+     - 3.13 uA
      - 3.56 uA
      - 6.5 uA at tt
      - regulate
@@ -179,8 +179,8 @@ typical only.
    * - Supply current, power-down
      - EN low, after a release
      -
-     - 0.54 nA
-     - 51.8 nA
+     - 0.76 nA
+     - 52.0 nA
      - 50 nA at tt; 300 nA at fast, stretch
      - powerdown
    * - Wake-up, EN to within 60 mV of -1.000 V
@@ -194,14 +194,14 @@ typical only.
      - 1 uA load
      -
      -
-     - 2.62 us
+     - 1.99 us
      - 8 us
      - wakeup
    * - READY after EN rises
      - 1 uA load
      - 7.12 us
-     - 4.52 us
-     - 3.42 us
+     - 4.42 us
+     - 3.32 us
      -
      - wakeup
    * - Release, EN falling to within 50 mV of ground
@@ -227,9 +227,9 @@ typical only.
      - comparator_divider
    * - Least margin of any device to its rating
      - wake-up, regulation, release
-     - +283 mV
+     - +281 mV
      - +173 mV
-     - -1.66 mV (unmet)
+     - -1.69 mV (unmet)
      - 0 mV
      - stress
 
@@ -261,7 +261,7 @@ release --corner tt``, pump and comparator extracted, sequencer in d_cosim).
      - Release (EN falls)
    * - READY
      - rises at the first skip after at least 8 enabled pump cycles:
-       4.52 us
+       4.42 us
      - falls at once: 3 ns
    * - hold (comparator strobed one cycle in four)
      - rises one CLK edge after READY, and the first strobe follows within
@@ -343,9 +343,9 @@ levels and near both edges) and the whole-generator bench ``loadstep``, in
      - 0.454 pC
      -
    * - Output excursion from -1.000 V as the 1 uA sink steps on
-     - 12.7 mV
-     - 12.2 mV
-     - 20.6 mV
+     - 14.3 mV
+     - 15.4 mV
+     - 16.7 mV
      - 60 mV
 
 .. image:: timing.png
@@ -455,8 +455,8 @@ of ``signoff run signoff/nbias.toml``.
      - Icarus
 
 d_cosim draws no current, so add the sequencer's current to the transistor
-figures: at tt, 2.80 + 0.06 uA regulating in hold with 1 uA of load
-and 0.54 + 5.2 nA in power-down.
+figures: at tt, 3.13 + 0.06 uA regulating in hold with 1 uA of load
+and 0.76 + 5.2 nA in power-down.
 
 Hold RST_N low for at least four CLK rising edges at power-up. clamp_on has no
 reset of its own, because RST_N must not turn the clamp on while a pump
@@ -502,10 +502,11 @@ Integration rules
        and the row wakeup_smallest_well with 50 pF at fast. In a small well
        each transfer moves VNEG further, and about three transfers follow
        the decision that first sees the threshold, so the wake can end
-       past the band: with 50 pF at fast READY rose with VNEG at -1.068 V,
-       which came back inside -1.060 V 0.39 us later (``wakeup``,
-       transistors). With 50 pF at tt the lowest output was -1.030 V, and
-       regulating with 50 pF at fast the ripple is 54.3 mV.
+       past the band. An earlier sign-off run at fast raised READY with
+       VNEG at -1.068 V, which came back inside -1.060 V 0.39 us later; in
+       the current one the lowest output is -1.033 V (``wakeup``,
+       transistors). With 50 pF at tt the lowest output was -1.024 V, and
+       regulating with 50 pF at fast the ripple is 57.0 mV.
    * - Put the retention registers' p-wells in deep n-well tied to VDD,
        with their VNB pins and p-well taps on VNEG and no other tap to
        ground.
@@ -556,7 +557,7 @@ What is not met
 
 These items stand in ``signoff/pending`` and CI prints them:
 
-- Overstress at the fast corner: the least margin is -1.66 mV, at rail nodes
+- Overstress at the fast corner: the least margin is -1.69 mV, at rail nodes
   held about 1 mV past a rail for over 1 ns at the 1.98 V supply.
 - The clock generator and the pump draw 0.242 uA between strobes at tt,
   against the 0.15 uA of the hold budget.
@@ -568,5 +569,6 @@ These items stand in ``signoff/pending`` and CI prints them:
   0.8 uA.
 - At the pump's bottom plates the rising plate does not lead the falling
   one, although the phases keep 0.72 ns of dead time at fast.
-- A wake into 50 pF of well at fast ends past the band: READY rises with
-  VNEG at -1.068 V, which comes back inside -1.060 V 0.39 us later.
+- A wake into 50 pF of well at fast can end past the band, since about
+  three transfers follow the decision that first sees the threshold: an
+  earlier sign-off run ended at -1.068 V, the current one at -1.033 V.

@@ -828,9 +828,11 @@ Wake past the band in the smallest well (open)
    inside -1.060 V 0.39 us later; the wake-up of 2.62 us still meets its
    row. The sign-off run before the ob piece, whose comparator decided
    0.45 mV apart at fast, ended at -1.042 V, so the overshoot depends on
-   where the last decision falls in the cycle. At 50 pF the lowest output is -1.030 V
-   at tt (``wakeup``), and regulating at fast the ripple is 54.3 mV and
-   the mean -1.004 V (``regulate``, no mismatch).
+   where the last decision falls in the cycle. With the capacitor on the
+   divider's top node (see "Comparator fed by the divider decided -1 mV
+   the wrong way") the sign-off run ends at -1.033 V. At 50 pF the lowest
+   output is -1.024 V at tt (``wakeup``), and regulating at fast the ripple
+   is 57.0 mV and the mean -0.996 V (``regulate``, no mismatch).
    Fix: none yet; the datasheet states the overshoot, and the item is
    listed as review:small_well_overshoot. A smaller transfer at the end of
    a wake, or READY held until the output is back inside the band, are the
@@ -934,31 +936,32 @@ Model bench stopped on a retry message
    condition still fails.
 
 Comparator fed by the divider decided -1 mV the wrong way
-   Cause: the evaluation's kick reaches both inputs as common mode, about
-   8 mV at tt, but vzero's two replica capacitors return to ground while
+   Cause: the evaluation's kick reaches both inputs as common mode, about 8
+   mV at tt, but vzero's two replica capacitors return to ground while
    vfb's upper capacitor returns to the divider's top node, held only by
-   the divider switch and the reference's 2 kohm. For the first
-   nanoseconds vfb has about half of vzero's capacitance to an AC ground,
-   so the inputs moved 3.25, 1.60 and 4.49 mV apart within 2 ns of the
-   comparator clock's rise at tt, slow and fast, and every decision at
-   -1 mV went the wrong way (``comparator_divider``, 11 of 22 decisions
-   wrong at tt, 11 of 21 at slow and 11 of 22 at fast, comparator
-   extracted). ``comparator`` and ``nbias_comparator_resolve`` drive the
-   inputs from ideal networks whose upper ends are sources, so there the
-   kick was common mode.
+   the divider switch and the reference's 2 kohm. For the first nanoseconds
+   vfb has about half of vzero's capacitance to an AC ground, so the inputs
+   moved 3.25, 1.60 and 4.49 mV apart within 2 ns of the comparator clock's
+   rise at tt, slow and fast, and every decision at -1 mV went the wrong
+   way (a 5.25 us version of ``comparator_divider`` with ten strobes in
+   hold: 11 of 22 decisions wrong at tt, 11 of 21 at slow and 11 of 22 at
+   fast, comparator extracted). ``comparator`` and
+   ``nbias_comparator_resolve`` drive the inputs from ideal networks whose
+   upper ends are sources, so there the kick was common mode.
    Fix: a 50 pF MOS capacitor (nfet_01v8, 1640 x 4 um in 328 fingers) holds
    the top node to ground, so vfb takes the kick as vzero does. The inputs
-   now move 0.12, 0.05 and 0.20 mV apart within 2 ns, and every decision
-   is right: 6.84, 15.38 and 4.84 ns at tt, slow and fast. With ideal
-   capacitors on the top node the inputs moved 0.30 mV apart at tt and
-   0.43 mV at fast with 20 pF, 0.14 and 0.18 mV with 50 pF, and 0.085 mV
-   at tt with 100 pF. The reference charges the capacitor at each wake,
-   about 50 pC, with a time constant of about 150 ns through 2 kohm and
-   the switch (an estimate from the two resistances). The regulated mean
-   at tt moved from -0.991 to -0.985 V (``regulate``), since the
-   threshold no longer carries the kick. The regulating current at tt
-   read 3.13 against 2.80 uA in the same run: in hold the pump runs one
-   burst of about 3.3 pC every 1.6 to 2.0 us, and the 10 us window of
+   now move 0.13, 0.08 and 0.20 mV apart within 2 ns, and every decision is
+   right: 6.84, 15.38 and 4.84 ns at tt, slow and fast (CI run of
+   ``comparator_divider``). With ideal capacitors on the top node, in the
+   5.25 us version, the inputs moved 0.30 mV apart at tt and 0.43 mV at
+   fast with 20 pF, 0.14 and 0.18 mV with 50 pF, and 0.085 mV at tt with
+   100 pF. The reference charges the capacitor at each wake, about 50 pC,
+   with a time constant of about 150 ns through 2 kohm and the switch (an
+   estimate from the two resistances). The regulated mean at tt moved from
+   -0.991 to -0.985 V (``regulate``), since the threshold no longer carries
+   the kick, and the ripple at fast from 29.1 to 34.9 mV. The regulating
+   current at tt read 3.13 against 2.80 uA: in hold the pump runs one burst
+   of about 3.3 pC every 1.6 to 2.0 us, and the 10 us window of
    ``regulate`` now holds six bursts where it held five. Between bursts
    both runs draw the same current.
 

@@ -58,27 +58,27 @@ schematic, the sequencer in d_cosim.
 
 | Figure | Run and bench | Limit | Result | Worst corner | From |
 |---|---|---|---|---|---|
-| Mean output in regulation, 1 uA, in hold | nbias, regulate | -1.000 V +/- 60 mV | -0.991 V at tt; -0.987 to -0.993 V over corners | slow | pump and comparator extracted, rest schematic |
-| Mean output, ten mismatch seeds | nbias, regulate | -1.000 V +/- 60 mV | -0.980 to -1.014 V | tt | pump and comparator extracted, rest schematic |
-| Output ripple, 1 uA, in hold | nbias, regulate | 60 mV | 29.1 mV | fast | pump and comparator extracted, rest schematic |
-| Supply current regulating, 1 uA, in hold | nbias, regulate | 6.5 uA | 2.80 uA | tt | pump and comparator extracted, rest schematic |
-| Output excursion as the 1 uA sink steps on in hold | nbias, loadstep | 60 mV | 20.6 mV | fast | pump and comparator extracted, rest schematic |
+| Mean output in regulation, 1 uA, in hold | nbias, regulate | -1.000 V +/- 60 mV | -0.985 V at tt; -0.983 to -0.989 V over corners | slow | pump and comparator extracted, rest schematic |
+| Mean output, ten mismatch seeds | nbias, regulate | -1.000 V +/- 60 mV | -0.972 to -1.007 V | tt | pump and comparator extracted, rest schematic |
+| Output ripple, 1 uA, in hold | nbias, regulate | 60 mV | 34.9 mV | fast | pump and comparator extracted, rest schematic |
+| Supply current regulating, 1 uA, in hold | nbias, regulate | 6.5 uA | 3.13 uA | tt | pump and comparator extracted, rest schematic |
+| Output excursion as the 1 uA sink steps on in hold | nbias, loadstep | 60 mV | 16.7 mV | fast | pump and comparator extracted, rest schematic |
 | Wake-up into -1.000 V +/- 60 mV, 1 uA | nbias, wakeup | 8 us | 6.66 us | slow | pump and comparator extracted, rest schematic |
 | Wake-up with the threshold moved +36 mV | nbias, wakeup | 8 us | 4.14 us | tt | pump and comparator extracted, rest schematic |
-| Wake-up into 50 pF of well | nbias, wakeup | 8 us | 2.62 us; READY at -1.068 V, back inside -1.060 V 0.39 us later (listed) | fast | pump and comparator extracted, rest schematic |
+| Wake-up into 50 pF of well | nbias, wakeup | 8 us | 1.99 us; lowest output -1.033 V (overshoot listed) | fast | pump and comparator extracted, rest schematic |
 | Release to within 50 mV of ground | nbias, release | 2 us | 0.79 us | fast | pump and comparator extracted, rest schematic |
 | Output during a 10 us supply ramp, 1 uA sink scaled with VDD | nbias, poweron | 50 mV | 18.7 mV | slow | pump and comparator extracted, rest schematic |
-| Supply current in power-down, reached through a release | nbias, powerdown | 50 nA | 0.54 nA | tt | pump and comparator extracted, rest schematic |
-| Least margin to a device rating | nbias, stress | 0 mV | -1.66 mV at fast (unmet, listed); +173 mV at tt, +283 mV at slow | fast | pump and comparator extracted, rest schematic |
+| Supply current in power-down, reached through a release | nbias, powerdown | 50 nA | 0.76 nA | tt | pump and comparator extracted, rest schematic |
+| Least margin to a device rating | nbias, stress | 0 mV | -1.69 mV at fast (unmet, listed); +173 mV at tt, +281 mV at slow | fast | pump and comparator extracted, rest schematic |
 | Comparator, 1 mV at 0 V, through ideal resistors and capacitors, pump running | nbias, comparator | 20 ns | 15.4 ns, all 18 decisions right | slow | comparator extracted |
-| Comparator, 1 mV at 0 V, fed by the divider, every cycle and in hold | nbias, comparator_divider | 20 ns | 15.4 ns, all 22 decisions right; inputs 0.20 mV apart 2 ns after the clock at most | slow | comparator extracted, divider and clock generator schematic |
+| Comparator, 1 mV at 0 V, fed by the divider, every cycle and in hold | nbias, comparator_divider | 20 ns | 15.4 ns, all 18 decisions right; the kick moves the inputs at most 0.20 mV apart in 2 ns | slow | comparator extracted, divider and clock generator schematic |
 | Comparator, 1 mV at 0 V, alone | nbias_comparator, resolve | 20 ns | 15.4 ns, all 9 decisions right | slow | extracted |
 | Pump charge per transfer into -1.0 V | nbias_pump, transfer | 0.66 to 2.4 pC | 0.739 to 1.481 pC | slow | extracted |
 | Pump phase dead time at ph1 and ph2, both CLK edges | nbias, nbias_clkgen_timing | 0.4 ns | 0.72 ns | fast | pump extracted, clock generator schematic |
 | Comparator clock pulses per strobe window in hold | nbias, nbias_clkgen_hold | exactly 1 | 1 | | pump and comparator extracted, clock generator schematic |
 | Shortest comparator clock pulse in hold | nbias, nbias_clkgen_hold | 45 ns | 49.5 ns | slow | pump and comparator extracted, clock generator schematic |
 | Clock generator and pump between strobes | nbias, nbias_clkgen_hold | 0.15 uA at tt | 0.242 uA (unmet, listed) | tt | pump and comparator extracted, clock generator schematic |
-| Power-down current, stretch | nbias, powerdown | 300 nA | 51.8 nA | fast | pump and comparator extracted, rest schematic |
+| Power-down current, stretch | nbias, powerdown | 300 nA | 52.0 nA | fast | pump and comparator extracted, rest schematic |
 | Regulating current with no load, stretch | nbias, noload | 2 uA | 1.48 uA | tt | pump and comparator extracted, rest schematic |
 | Wake-up, model against transistors | nbias, model | 15% | 4.1% | fast | model; transistors with pump and comparator extracted |
 | Wake-up in the model | nbias, model | 8 us | 6.43 us | slow | model |
@@ -93,11 +93,14 @@ current. The flow's power report at typical adds 62.5 nA for the
 sequencer in settled hold and 5.2 nA in settled power-down.
 
 In hold the comparator decides on one CLK cycle in four (the model bench
-prints comparator_duty = 0.25 at every corner), which took the regulating
-current at tt from 4.53 to 2.80 uA and the no-load current from 2.88 to
-1.48 uA. `powerdown` also prints the current of each block. At the fast
-corner the comparator takes 43.2 nA of the 51.8 nA and the clock generator
-4.6 nA.
+prints comparator_duty = 0.25 at every corner). Before the hold mode, with
+a decision every cycle, the same benches read 4.53 uA regulating at tt and
+2.88 uA with no load. In hold
+the pump runs one burst every 1.6 to 2.0 us at tt, so the regulating
+current read over the 10 us window of `regulate` moves by about 0.33 uA
+with the number of bursts that the window holds. `powerdown` also prints
+the current of each block. At the fast corner the comparator takes 42.9 nA
+of the 52.0 nA and the clock generator 4.6 nA.
 
 These rows miss, each after recorded attempts (see `doc/design_notes.rst`),
 and are listed in `signoff/pending`:
@@ -116,8 +119,9 @@ uA at tt). The hold mode took that draw down from 5.14 uA at fast and
 3.33 uA at tt. This is listed in `signoff/pending` with the other open
 items: a supply ramp slower than about 100 us at fast, the comparator's
 current against its first budget, the rising bottom plate, which does not
-lead the falling one, and the wake into a 50 pF well at fast, which ends
-8 mV past the band with READY already high.
+lead the falling one, and the wake into a 50 pF well at fast, which can
+end past the band, since about three transfers follow the decision that
+first sees the threshold.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions,
 characteristics over the three corners, timing, energy per wake and the
