@@ -20,7 +20,7 @@ POWERON_START_SHARE = 0.1
 COMPARATOR_SPAN_MIN_S = 40e-9
 # Read the input of a divider-fed evaluation this long before the comparator clock rises
 COMPARATOR_LEAD_S = 2e-9
-# Read the kick of a divider-fed evaluation this long after the comparator clock rises
+# Read the kick of an evaluation this long after the comparator clock rises
 COMPARATOR_KICK_S = 2e-9
 # Ask an input at least this far from zero for an expected decision
 COMPARATOR_OVERDRIVE_MIN_V = 0.25e-3
@@ -219,7 +219,8 @@ def comparator_decisions(time, clock, decision, inputs, supply, lead=0.0):
     An evaluation starts at a rising edge of the comparator clock and ends at the next one,
     or at the end of the run. go high asks for a pump cycle, which is right while the input
     (vfb - vzero) is above zero lead seconds before the evaluation starts. Returns a list of dicts with
-    start, span, overdrive, expected, read, wrong and delay; a wrong or missing decision has
+    start, span, overdrive, kick, expected, read, wrong and delay; kick is how far the input
+    moves from then until COMPARATOR_KICK_S after the start. A wrong or missing decision has
     the whole span as its delay, and a right one that go already held has no delay.
     """
     level = 0.5 * supply
@@ -233,12 +234,13 @@ def comparator_decisions(time, clock, decision, inputs, supply, lead=0.0):
             f"too soon to read its decision"
         )
     overdrives = measure.sample_at(time, inputs, starts - lead)
+    kicks = measure.sample_at(time, inputs, starts + COMPARATOR_KICK_S) - overdrives
     before = measure.sample_at(time, decision, starts)
     after = measure.sample_at(time, decision, ends)
     rising = measure.crossings(time, decision, level, "rising")
     falling = measure.crossings(time, decision, level, "falling")
     evaluations = []
-    for start, end, overdrive, was, read_level in zip(starts, ends, overdrives, before, after):
+    for start, end, overdrive, kick, was, read_level in zip(starts, ends, overdrives, kicks, before, after):
         if abs(overdrive) < COMPARATOR_OVERDRIVE_MIN_V:
             raise measure.MeasureError(
                 f"input {1e3 * overdrive:.3g} mV at the evaluation at {1e9 * start:.4g} ns: "
@@ -268,6 +270,7 @@ def comparator_decisions(time, clock, decision, inputs, supply, lead=0.0):
             "start": float(start),
             "span": float(end - start),
             "overdrive": float(overdrive),
+            "kick": float(kick),
             "expected": expected,
             "read": read,
             "wrong": wrong,
@@ -337,6 +340,7 @@ def comparator(vectors, lead=0.0):
         "decisions_wrong": float(sum(evaluation["wrong"] for evaluation in evaluations)),
         "overdrive_min_mv": 1e3 * min(abs(evaluation["overdrive"]) for evaluation in evaluations),
         "overdrive_max_mv": 1e3 * max(abs(evaluation["overdrive"]) for evaluation in evaluations),
+        "kick_apart_mv": 1e3 * max(abs(evaluation["kick"]) for evaluation in evaluations),
         "idd_ua": 1e6 * measure.time_mean(time, supply_current(vectors, "vcomparator"), start, stop),
     }
 
@@ -345,19 +349,9 @@ def comparator_divider(vectors):
     """The comparator bench with the divider's own nodes as inputs.
 
     The kick of an evaluation moves vfb and vzero within its first nanoseconds, so the input
-    is read COMPARATOR_LEAD_S before the comparator clock rises, and kick_apart_mv is the
-    largest change of vfb - vzero from then until COMPARATOR_KICK_S after the clock rises.
+    is read COMPARATOR_LEAD_S before the comparator clock rises.
     """
-    figures = comparator(vectors, COMPARATOR_LEAD_S)
-
-    # Take how far the kick moves the inputs apart early in each evaluation
-    time = rawfile.vector(vectors, "time")
-    inputs = rawfile.vector(vectors, "v(vfb)") - rawfile.vector(vectors, "v(vzero)")
-    starts = measure.crossings(time, rawfile.vector(vectors, "v(cmp_clk)"), half_supply(vectors), "rising")
-    before = measure.sample_at(time, inputs, starts - COMPARATOR_LEAD_S)
-    after = measure.sample_at(time, inputs, starts + COMPARATOR_KICK_S)
-    figures["kick_apart_mv"] = 1e3 * float(np.max(np.abs(after - before)))
-    return figures
+    return comparator(vectors, COMPARATOR_LEAD_S)
 
 
 # Give these benches the run's devices as well
