@@ -923,6 +923,17 @@ Model bench stopped on its own wake-up deck
    ``ngspice_interrupted.log`` in ``tests/test_model.py``). The wake-up at
    tt is 4.1439 us as before.
 
+Divider-fed comparator bench gave 0.34 mV for 1 mV
+   Cause: the first ``comparator_divider`` held VNEG through 100 ohm, as
+   ``comparator`` does. While the pump ran every cycle its mean current,
+   about 7 uA, dropped 0.7 mV across that resistance, so vfb sat 0.35 mV
+   below the operating point's null and the inputs before the decisions
+   read +0.34 and -1.61 mV at tt instead of +1 and -1 mV.
+   Fix: VNEG is held through 10 ohm, which with 100 pF still takes each
+   transfer's kick away within the cycle. The inputs now read 0.90 to
+   1.15 mV at every corner, and the row comparator_divider_overdrive fails
+   an input above 1.5 mV.
+
 Model bench stopped on a retry message
    Cause: ngspice reports a pause with the last message it holds. At slow,
    with the divider's top-node capacitor, a convergence retry earlier in the
