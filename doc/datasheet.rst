@@ -229,7 +229,7 @@ typical only.
      - wake-up, regulation, release
      - +281 mV
      - +173 mV
-     - -1.69 mV (unmet)
+     - -1.69 mV; -2.8 mV at -40 C (unmet)
      - 0 mV
      - stress
 
@@ -557,8 +557,11 @@ What is not met
 
 These items stand in ``signoff/pending`` and CI prints them:
 
-- Overstress at the fast corner: the least margin is -1.69 mV, at rail nodes
-  held about 1 mV past a rail for over 1 ns at the 1.98 V supply.
+- Overstress at 1.98 V, hot and cold: the least margin is -1.69 mV at the
+  fast corner (105 C) and -2.8 mV at ff, 1.98 V, -40 C, or -3.0 mV there
+  with slow passives (``make crossings``, run before the hold mode). The
+  cause is the same: rail nodes held about 1 mV past a rail for over 1 ns
+  at the 1.98 V supply.
 - The clock generator and the pump draw 0.242 uA between strobes at tt,
   against the 0.15 uA of the hold budget.
 - A supply ramp slower than about 100 us at fast lifts VNEG past 50 mV

@@ -270,6 +270,12 @@ A case that is still open stands in ``signoff/pending``.
      - serious
      - 50 pF MOS capacitor on the top node.
      - ``comparator_divider`` at every corner.
+   * - F13
+     - Documents called the overstress miss fast-only, under 2 mV; the
+       crossing run gives -2.8 mV at ff, 1.98 V, -40 C.
+     - minor
+     - README, datasheet and pending state it at 1.98 V, hot and cold.
+     - Read against the crossings table.
    * - H2
      - The first hold budget was far too low: returning to every cycle at
        each burst gives a comparator duty of 0.17 to 0.49, and a ripple

@@ -105,9 +105,11 @@ of the 52.0 nA and the clock generator 4.6 nA.
 These rows miss, each after recorded attempts (see `doc/design_notes.rst`),
 and are listed in `signoff/pending`:
 
-- Overstress at the fast corner, by under 2 mV. There the supply equals the
-  1.98 V rating of the thin-oxide devices, and rail nodes held about 1 mV
-  past a rail for over 1 ns fail it.
+- Overstress at 1.98 V, hot and cold, by about 3 mV at most: -1.69 mV at
+  the fast corner (105 C) and -2.8 mV at ff, 1.98 V, -40 C, or -3.0 mV there
+  with slow passives (`make crossings`, run before the hold mode). The cause
+  is the same: the supply equals the 1.98 V rating of the thin-oxide
+  devices, and rail nodes held about 1 mV past a rail for over 1 ns fail it.
 - The clock generator's current between strobes, 0.242 uA at tt against the
   0.15 uA that the hold budget gives it.
 
